@@ -1,0 +1,41 @@
+# =============================================================================
+# Makefile   Build, run and test targets of lumtick
+# =============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/lumtick.toml
+
+.PHONY: all build run test unit signoff clean
+
+all: build
+
+include mk/sequencer.mk
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+build: cosim gates
+
+# -----------------------------------------------------------------------------
+# Main job: a cold wake-up and conversions at the typical corner
+# -----------------------------------------------------------------------------
+
+run: build
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+# -----------------------------------------------------------------------------
+# Tests: unit tests, then the whole sign-off run
+# -----------------------------------------------------------------------------
+
+test: build unit signoff
+
+unit: rtl-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,87 @@
+* current.sp   Supply current of both supplies over one conversion
+* ============================================================================
+* The sequencer is its synthesised netlist of kit cells, so its share of the
+* VDDD current is that of real gates. CAL_BYPASS skips the search to keep
+* the run short, because the gate netlist costs over two CPU minutes per
+* simulated microsecond. The conversion is taken from the start of its ramp
+* sequence (trk falling) to its DONE pulse, at mid-scale input.
+
+.include $ROOT/spice/lt_top.spice
+.include $ROOT/spice/lt_integrator.spice
+.include $ROOT/bench/lib/bench_bias.spice
+.include $ROOT/build/sequencer/lt_sequencer_gates.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, references and inputs
+* ----------------------------------------------------------------------------
+vdda  vdda  0 {vdd}
+vddd  vddd  0 {vddd}
+vrp   vrp_s 0 1.05
+vrn   vrn_s 0 0.55
+rrp   vrp_s vrefp 100
+rrn   vrn_s vrefn 100
+vlo   vlo_s 0 0.1
+rlo   vlo_s vlo 1k
+vmd   vmid_s 0 0.6
+rmd   vmid_s vmid 1k
+vin   vin_s 0 0.6
+rin   vin_s vin 10k
+xib   ibias vdda bench_ibias
+
+* ----------------------------------------------------------------------------
+* Clock and control pins
+* ----------------------------------------------------------------------------
+vclk  clk_s 0 pulse(0 {vddd} 5n 0.5n 0.5n 15.125n 31.25n)
+rclk  clk_s clk 50
+ven   en_s  0 pwl(0 0 0.2u 0 0.2005u {vddd})
+ren   en_s  en 50
+vrst  rstn_s 0 pwl(0 0 0.1u 0 0.1005u {vddd})
+rrst  rstn_s rst_n 50
+vbyp  byp_s 0 {vddd}
+rbyp  byp_s cal_bypass 50
+vkeep keep 0 0
+vrec  recal 0 0
+
+* ----------------------------------------------------------------------------
+* Converter
+* ----------------------------------------------------------------------------
+xtop vin vmid vlo vrefp vrefn ibias clk
++ ana_en rst_int trk sel_mid az swp lat_en trim4 trim3 trim2 trim1 trim0
++ cmp vdda vddd 0 lt_top
+
+xseq clk en rst_n recal cal_bypass keep cmp ana_en rst_int trk sel_mid az swp lat_en
++ trim4 trim3 trim2 trim1 trim0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ valid done vddd 0 lt_sequencer_gates
+
+cl0 dout0 0 10f
+cl1 dout1 0 10f
+cl2 dout2 0 10f
+cl3 dout3 0 10f
+cl4 dout4 0 10f
+cl5 dout5 0 10f
+cl6 dout6 0 10f
+cl7 dout7 0 10f
+cl8 valid 0 10f
+cl9 done  0 10f
+
+* KLU halves the time of the gate netlist
+.options klu
+.tran 1n 8.2u 0 10n
+
+.control
+set num_threads=1
+save i(vdda) i(vddd) v(done) v(trk)
+run
+meas tran tfirst when v(trk)=0.8 fall=1 td=1u
+meas tran tsecond when v(done)=0.8 rise=1
+meas tran ia avg i(vdda) from=$&tfirst to=$&tsecond
+meas tran id avg i(vddd) from=$&tfirst to=$&tsecond
+let idd_ma = -(ia + id)*1e3
+let ivdda_ma = -ia*1e3
+let ivddd_ma = -id*1e3
+echo "idd_ma = $&idd_ma"
+echo "ivdda_ma = $&ivdda_ma"
+echo "ivddd_ma = $&ivddd_ma"
+.endc
+.end

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure_convert.py   Figures of the convert bench from its record
+# ============================================================================
+"""Reads the record that bench/convert.sp writes and prints its figures.
+
+Each conversion is found from its DONE pulse. Its ramp starts at the last
+falling edge of rst_int before the pulse, and the held input is the bench
+input at the last falling edge of trk before that, which must have been steady for
+0.5 us. The real-valued code is the ramp time to the preamplifier's output
+crossing, in clock periods. The record holds three wake-ups: the cold one,
+one with CAL_BYPASS, and the warm one with KEEP.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 31.25e-9
+LSB_VOLTS = 1.0 / 256
+INPUT_LOW = 0.1
+LOGIC_THRESHOLD = 0.8
+SETTLED = 0.5e-6
+WAKES = 3
+COLUMNS = ("time", "v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)",
+           "v(cal_bypass)", "v(vin)", "code", "trimcode", "preamp")
+
+
+class RecordError(Exception):
+    pass
+
+
+# Record
+def load(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        if tuple(header) != COLUMNS:
+            raise RecordError(f"{path}: columns {header} are not {list(COLUMNS)}")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise RecordError(f"{path}: unreadable row ({error})") from error
+    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
+        raise RecordError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: non-finite values")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+
+
+# Edges
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def last_before(times, when):
+    earlier = times[times < when]
+    if earlier.size == 0:
+        return None
+    return float(earlier[-1])
+
+
+# Conversions
+def conversions(record):
+    time = record["time"]
+    done_times = crossings(time, record["v(done)"], LOGIC_THRESHOLD)
+    ramp_starts = crossings(time, record["v(rst_int)"], LOGIC_THRESHOLD, rising=False)
+    track_ends = crossings(time, record["v(trk)"], LOGIC_THRESHOLD, rising=False)
+    preamp_rises = crossings(time, record["preamp"], 0.0)
+
+    found = []
+    for done in done_times:
+        start = last_before(ramp_starts, done)
+        if start is None:
+            continue
+        hold = last_before(track_ends, start)
+        if hold is None:
+            continue
+        cross = preamp_rises[(preamp_rises > start) & (preamp_rises < done)]
+        code = int(round(value_at(time, record["code"], done + 0.5 * PERIOD)))
+        window = (time >= hold - SETTLED) & (time <= done)
+        found.append({
+            "done": float(done),
+            "start": start,
+            "vin": value_at(time, record["v(vin)"], hold),
+            "vin_span": float(np.ptp(record["v(vin)"][window])) if window.any() else math.inf,
+            "bypass": value_at(time, record["v(cal_bypass)"], start) > LOGIC_THRESHOLD,
+            "bypass_steady": bool(np.all((record["v(cal_bypass)"][window] > LOGIC_THRESHOLD)
+                                         == (value_at(time, record["v(cal_bypass)"], start) > LOGIC_THRESHOLD))),
+            "code": code,
+            "real_code": float((cross[0] - start) / PERIOD) if cross.size else None,
+            "trim": int(round(value_at(time, record["trimcode"], start + PERIOD))),
+        })
+    return found
+
+
+def pick(found, volts, bypass):
+    """Last conversion of a steady input at this level and mode."""
+    chosen = [item for item in found
+              if abs(item["vin"] - volts) < 0.01 and item["vin_span"] < 0.005
+              and item["bypass"] == bypass and item["bypass_steady"]]
+    if not chosen:
+        mode = "CAL_BYPASS" if bypass else "trimmed"
+        raise RecordError(f"no settled {mode} conversion at {volts} V")
+    return chosen[-1]
+
+
+def ideal_code(volts):
+    return (volts - INPUT_LOW) / LSB_VOLTS
+
+
+def gain_error_pct(low_code, high_code, low_volts=0.2, high_volts=1.0):
+    """Slope error between two conversions, in percent of full scale."""
+    ideal = ideal_code(high_volts) - ideal_code(low_volts)
+    return 100.0 * ((high_code - low_code) / ideal - 1.0)
+
+
+def wake_time(record, wake_number, wakes_expected):
+    """EN rising edge to the VALID rising edge that follows it."""
+    time = record["time"]
+    en_rises = crossings(time, record["v(en)"], LOGIC_THRESHOLD)
+    valid_rises = crossings(time, record["v(valid)"], LOGIC_THRESHOLD)
+    if en_rises.size != wakes_expected:
+        raise RecordError(f"EN rises {en_rises.size} times, not {wakes_expected}")
+    en_rise = en_rises[wake_number - 1]
+    following = valid_rises[valid_rises > en_rise]
+    if wake_number < en_rises.size:
+        following = following[following < en_rises[wake_number]]
+    if following.size == 0:
+        raise RecordError(f"no valid code after wake-up {wake_number}")
+    return float(following[0] - en_rise), float(following[0])
+
+
+def figures(record):
+    found = conversions(record)
+    trimmed = {volts: pick(found, volts, False) for volts in (0.2, 0.6, 1.0)}
+    bypass = {volts: pick(found, volts, True) for volts in (0.2, 1.0)}
+    for item in list(trimmed.values()) + list(bypass.values()):
+        if item["real_code"] is None:
+            raise RecordError(f"no preamplifier crossing in the ramp ending at {item['done']:.3e} s")
+
+    wake, _ = wake_time(record, 1, WAKES)
+    warm_wake, warm_valid = wake_time(record, WAKES, WAKES)
+    warm_code = int(round(value_at(record["time"], record["code"], warm_valid + 0.5 * PERIOD)))
+
+    result = {
+        "wake_us": wake * 1e6,
+        "code_error_lsb": max(abs(item["code"] - ideal_code(volts)) for volts, item in trimmed.items()),
+        "gain_error_pct": gain_error_pct(trimmed[0.2]["real_code"], trimmed[1.0]["real_code"]),
+        "gain_error_integer_pct": gain_error_pct(trimmed[0.2]["code"], trimmed[1.0]["code"]),
+        "gain_error_untrimmed_pct": gain_error_pct(bypass[0.2]["real_code"], bypass[1.0]["real_code"]),
+        "warm_wake_us": warm_wake * 1e6,
+        "warm_code": warm_code,
+        "trim_code": trimmed[0.6]["trim"],
+    }
+    for volts, item in trimmed.items():
+        result[f"code_{int(volts * 10):02d}"] = item["code"]
+    return result
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "convert.dat")
+    else:
+        print("measure_convert: no record named and SIGNOFF_DIR unset", file=sys.stderr)
+        return 1
+    try:
+        result = figures(load(path))
+    except (OSError, RecordError) as error:
+        print(f"measure_convert: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

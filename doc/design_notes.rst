@@ -1,0 +1,120 @@
+.. ===========================================================================
+.. design_notes.rst   Design failures met, with cause and fix
+.. ===========================================================================
+
+=====================
+lumtick design notes
+=====================
+
+Each note records a failure met while designing, its cause and its fix. The
+runs named are schematic simulations at the corner given.
+
+1. Integrator
+=============
+
+1.1 Regular PMOS too weak at 1.62 V
+-----------------------------------
+
+The kit's regular PMOS has a threshold of about 1.0 V at tt, so 20 uA at
+W/L 10 needed 1.25 V of source-gate voltage, and regular-VT transmission
+gates left a dead zone near mid-rail at ss_cold. Every signal-path PMOS and
+every switch of the integrator is now LVT. Each LVT device sits behind an
+off regular device or has no DC path in power-down.
+
+1.2 Output common-mode error of 4.2 mV
+-------------------------------------
+
+The OTA tail ran at 0.23 V of drain-source voltage against 0.70 V on its
+reference diode, so the mirror did not copy its current. The mirrors now
+have L = 2 um and the CMFB pair runs at the current density of the OTA
+pair. The error at the operating point fell to 0.2 mV.
+
+1.3 Start-up deadlock in reset
+------------------------------
+
+In reset the virtual grounds follow the outputs, so outputs at VSS switched
+the input pair off and the integrator stayed there. Bleeders of 2 uA on the
+first-stage outputs now pull it out of that state.
+
+1.4 Common-mode relaxation oscillation in reset
+-----------------------------------------------
+
+The integrator oscillated rail to rail at about 500 kHz in reset. The
+unselected bank units coupled the common mode of the virtual grounds onto
+VCM (50 kOhm source, 1 pF), which is also the CMFB reference. A 10 uA
+follower in the CMFB block now drives the unselected top plates, and VCM
+drives only gates. The same deck ran clean with a stiff VCM, which
+confirmed the cause.
+
+1.5 Common-mode loop opened at the wrong place
+----------------------------------------------
+
+Opened at the CMFB output, the common-mode loop kept a second path closed
+through the virtual grounds, and the measured gain showed a right-half-plane
+pole with no usable margin. The stability bench now opens both loops at the
+OTA outputs, where both common-mode paths are broken.
+
+1.6 Differential margin of 55.9 degrees at ff_hot, code 0
+---------------------------------------------------------
+
+The Miller capacitor was raised from about 1.5 pF to 2.7 pF and the nulling
+resistor from 3.2 kOhm to 3.6 kOhm. The margin at ff_hot is now 72.5
+degrees (stability bench, schematic).
+
+1.7 Reset residue of 0.3 % at ss_cold, code 31
+----------------------------------------------
+
+The reset switch was made three times wider and its poly resistor cut from
+6.8 kOhm to 4.2 kOhm. The residue after 1 us is now 0.02 mV.
+
+2. Sampler and comparator
+=========================
+
+2.1 Preamplifier loads would not bias
+-------------------------------------
+
+A regular PMOS load needs about 1.3 V of source-gate voltage at 30 uA, which
+put the outputs, and through the auto-zero the inputs, below 0.5 V. The
+loads are now LVT current sources, and the tail is driven from the output
+common mode.
+
+2.2 Hysteresis of 20 to 70 mV in the SR latch
+---------------------------------------------
+
+The NAND gates loaded the two StrongARM nodes by state. Equal inverters now
+buffer both nodes ahead of the SR latch.
+
+2.3 Wrong latch decisions at small time steps
+---------------------------------------------
+
+The first StrongARM tail (W/L 2/0.15) regenerated faster than the
+simulator's step and gave wrong decisions. A weaker tail (0.42/0.5) gives a
+longer integration phase and simulates about three times faster.
+
+2.4 Auto-zero switch leakage after the swap
+-------------------------------------------
+
+A PMOS half of the auto-zero switches saw zero gate-source voltage once its
+output railed, and at ff_hot it moved the floating inputs by 20 mV in 7 us
+(-2.2 % of gain at 1.0 V). The auto-zero switches are now NMOS LVT only,
+wide enough to keep the preamplifier's margin.
+
+2.5 Switch resistance of 33 kOhm at ss_cold
+-------------------------------------------
+
+The track and swap gates reached 33 kOhm at 0.75 V and ss_cold. They are now
+NMOS W = 2 um with LVT PMOS W = 6 um, 12.5 kOhm at worst.
+
+2.6 Comparator power-down current of 0.24 uA at ff_hot
+------------------------------------------------------
+
+Minimum-length logic gates leak about 40 nA each at ff_hot. Every logic gate
+of the sampler and comparator now has L = 0.5 um (2.4 nA in all), and a
+regular-VT header sits above the LVT loads.
+
+2.7 False droop on the hold capacitors
+--------------------------------------
+
+With ngspice's default tolerances the floating 2 pF nodes drooped 1 to 2 mV
+at ff_hot, against 0.06 mV with tighter charge and relative tolerances. The
+channel currents were about 1 pA, so the droop was numerical.

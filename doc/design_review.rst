@@ -1,0 +1,157 @@
+.. ===========================================================================
+.. design_review.rst   Review findings of the plan and where they are covered
+.. ===========================================================================
+
+=========================
+lumtick design review
+=========================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation only. Each finding is listed with its failing case, its
+severity, the fix that was folded into the plan, and the test or run of this
+project that covers it. A row whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the search lands near code 3.5, where a step is 2.6 % of
+       RC. A threshold centred on the centre step leaves -1.6 % of residual,
+       and the other terms push the gain past -2 %.
+     - serious
+     - The search threshold sits 1.3 % above the target (code 129 against
+       128), the calibration timeout is 131, and the other terms are
+       budgeted at 0.4 %.
+     - convert bench, gain_error row at every corner
+   * - R2
+     - The latch clocks during auto-zero, so stale decisions reach the
+       sequencer inside the latency window and stop every ramp at count 0.
+     - serious
+     - Decisions from before the first latch edge of the ramp are ignored,
+       the decision is the first sample that reads crossed, the raw counter
+       has 9 bits and the code is clamped.
+     - Icarus test ``stale_decision``; convert bench
+   * - R3
+     - EN falling during search step 1 leaves the trial code in the store,
+       and the next wake-up reuses it. CAL_BYPASS wrote the same store.
+     - serious
+     - The search runs in a trial register and is committed with a valid
+       flag after step 5. RST_N and RECAL clear the flag. CAL_BYPASS selects
+       the nominal code through a multiplexer.
+     - Icarus test ``interrupted_search``
+   * - R4
+     - EN dropped together with a stopped CLK is never seen by the
+       synchroniser, and the sequencer resumes an old ramp.
+     - serious
+     - EN low resets the phase machine and the counter asynchronously, and
+       its rising edge is taken through the synchroniser.
+     - Icarus test ``en_low_clock_stopped``
+   * - R5
+     - The bench's 10 uA on IBIAS flows to VSS in power-down, about 10.5 uA
+       against the 1 uA limit.
+     - serious
+     - A series switch opens IBIAS while EN is low and the bias gates are
+       pulled to their rails behind it.
+     - powerdown bench, IBIAS fed from VDDA through a PMOS mirror
+   * - R6
+     - Random offset becomes gain error through the single-point
+       calibration, up to 1.3 % at 3 sigma with the first budget.
+     - serious
+     - Offset budgets are stated at the converter input (sigma at most
+       0.7 mV, systematic at most 0.5 mV), with a preamplifier gain of at
+       least 25.
+     - offset bench, 30 samples at tt
+   * - R7
+     - Unselected bank units on the virtual ground give a feedback factor of
+       0.57 to 0.92 and the output carries about 2.5 pF, so an OTA
+       compensated at unity feedback reaches only 47 degrees.
+     - serious
+     - The OTA is compensated at the real feedback factor and load.
+     - stability bench at codes 0 and 31, every corner
+   * - R8
+     - A planted OTA fault with 40 dB of gain still passes the INL row, and
+       one that rails crashes the model's block run.
+     - serious
+     - The planted miswire keeps the OTA biased with a gain below 25.
+     - not built yet (the model and the planted faults are open items)
+   * - R9
+     - VALID is not cleared across power-down, so an old code is read.
+     - minor
+     - VALID falls with EN and with RST_N.
+     - Icarus tests ``en_low_clock_stopped`` and ``reset_outputs``
+   * - R10
+     - A VDDA clock buffer ahead of the latch-clock gate toggles in
+       power-down.
+     - minor
+     - The latch clock is gated in the VDDD domain by a kit clock-gate
+       cell.
+     - powerdown bench (CLK running)
+   * - R11
+     - The bypass code 10000 is far from the typical landing code, and at
+       ss_cold a 1.0 V bypass conversion passes 255 counts.
+     - minor
+     - CAL_BYPASS uses the nominal code, and bypass ramps run to 383 counts.
+     - convert bench, gain_error_untrimmed figure
+   * - R12
+     - Cf drawn as one plate changes the unit ratio over corners through the
+       MIM edge term.
+     - minor
+     - Cf is built from the same unit cells as the bits.
+     - trim bench at every corner
+
+2. Findings of the second review
+================================
+
+A second reading of the plan and the specification gave four more cases.
+Each was checked as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A part calibrated cold at -40 C and then woken warm for hours while
+       the die reaches 85 C has grown 6.4 % in RC, so 1.0 V reads about
+       15 LSB high with VALID asserted.
+     - serious
+     - Every wake-up calibrates unless the KEEP input is high and a valid
+       code is stored. KEEP may be used only while the die temperature stays
+       within the window given in the port table of the README.
+     - Icarus test ``keep_warm_wake``; convert bench (warm wake-up with KEEP)
+   * - S2
+     - A low-RC part at -40 C (RC -28 %) ends the search at code 31 with
+       -2.2 % of gain error, although the bank's range could cover it.
+     - serious
+     - The input resistors are raised so that tt lands at code 12. The code
+       range then corrects RC from about -29 % to +34 %, and the nominal
+       bypass code is 01100.
+     - trim bench (range); a low-RC, -40 C run is not built yet
+   * - S3
+     - The gain row is judged on the schematic, while the specification
+       asks for the extracted core. Routing capacitance on one bank bit can
+       move the landing code and the residual past -2 %.
+     - serious
+     - The convert bench must instantiate the extracted integrator core at
+       every corner once the core is drawn.
+     - not built yet (the drawn core is an open item in signoff/pending)
+   * - S4
+     - EN falling at the edge that writes the stored code can leave a
+       partly written code marked valid.
+     - serious
+     - The code is written first, and the valid flag is set one cycle later
+       only if the phase machine is still running.
+     - Icarus test ``abort_at_commit``

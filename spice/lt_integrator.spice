@@ -1,0 +1,90 @@
+* ============================================================================
+* lt_integrator.spice   Fully differential active-RC integrator with trim
+* ============================================================================
+
+.subckt lt_integrator vrefp vrefn vcm op on rst trim4 trim3 trim2 trim1 trim0
++ ibota ibcm en vdda vss
+xloop vrefp vrefn vcm op on rst trim4 trim3 trim2 trim1 trim0 ibota ibcm en
++ op on vdda vss lt_integrator_loop
+.ends lt_integrator
+
+* The OTA outputs (oap, oan) are ports of their own, so that the stability
+* bench can open both feedback loops there. lt_integrator ties them to op, on.
+.subckt lt_integrator_loop vrefp vrefn vcm op on rst trim4 trim3 trim2 trim1 trim0
++ ibota ibcm en oap oan vdda vss
+
+* ----------------------------------------------------------------------------
+* Control inverters
+* ----------------------------------------------------------------------------
+* L = 0.25 keeps the off-state leakage of the seven inverters low in power-down
+xnen     enb    en     vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpen     enb    en     vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xnrst    rstb   rst    vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xprst    rstb   rst    vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xnt4     t4b    trim4  vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpt4     t4b    trim4  vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xnt3     t3b    trim3  vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpt3     t3b    trim3  vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xnt2     t2b    trim2  vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpt2     t2b    trim2  vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xnt1     t1b    trim1  vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpt1     t1b    trim1  vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xnt0     t0b    trim0  vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpt0     t0b    trim0  vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* ----------------------------------------------------------------------------
+* Reference switches and input short
+* ----------------------------------------------------------------------------
+xnrn     an     rstb   vrefn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprn     an     rst    vrefn  vdda  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xnrp     ap     rstb   vrefp  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprp     ap     rst    vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT: 1.05 V passes at 1.62 V
+xnsh     an     rst    ap     vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpsh     an     rstb   ap     vdda  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ----------------------------------------------------------------------------
+* Input resistors
+* ----------------------------------------------------------------------------
+* 413 kOhm per side with the switch, so RC = 4.0 us at code 12 at tt
+xrn1     an     rn1    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+xrn2     rn1    rn2    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+xrn3     rn2    rn3    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+xrn4     rn3    vgp    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+xrp1     ap     rp1    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+xrp2     rp1    rp2    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+xrp3     rp2    rp3    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+xrp4     rp3    vgn    vss   sky130_fd_pr__res_high_po   w=1 l=315.4
+
+* ----------------------------------------------------------------------------
+* OTA and common-mode feedback
+* ----------------------------------------------------------------------------
+xota     vgn vgp oap oan cmout ibota en enb vdda vss lt_ota
+xcmfb    op on vcm cmout vcmb ibcm en enb vdda vss lt_cmfb
+
+* ----------------------------------------------------------------------------
+* Feedback capacitor banks
+* ----------------------------------------------------------------------------
+xbankp   op vgp vcmb trim4 trim3 trim2 trim1 trim0 t4b t3b t2b t1b t0b vdda vss lt_capbank
+xbankn   on vgn vcmb trim4 trim3 trim2 trim1 trim0 t4b t3b t2b t1b t0b vdda vss lt_capbank
+
+* ----------------------------------------------------------------------------
+* Reset resistors
+* ----------------------------------------------------------------------------
+* Switch on the virtual-ground side, where the level stays at VCM
+xnrsp    vgp    rst    qp     vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ 0.1 % in 1 us at code 31, ss_cold
+xprsp    vgp    rstb   qp     vdda  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58
+xrrp     qp     op     vss   sky130_fd_pr__res_high_po   w=1 l=12  $ 4.2 kOhm, 6 kOhm with the switch
+xnrsn    vgn    rst    qn     vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xprsn    vgn    rstb   qn     vdda  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58
+xrrn     qn     on     vss   sky130_fd_pr__res_high_po   w=1 l=12
+
+* ----------------------------------------------------------------------------
+* Wire loads (estimated)
+* ----------------------------------------------------------------------------
+cw1      vgp    vss    20f
+cw2      vgn    vss    20f
+cw3      op     vss    20f
+cw4      on     vss    20f
+cw5      cmout  vss    10f
+cw6      t4b    vss    15f
+.ends lt_integrator_loop

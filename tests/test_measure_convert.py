@@ -1,0 +1,119 @@
+# ============================================================================
+# test_measure_convert.py   Known answers for the convert-bench figures
+# ============================================================================
+import importlib.util
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import convert_record  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("measure_convert", ROOT / "bench" / "measure_convert.py")
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+
+def standard(low_real=26.0, high_real=26.0 + 204.8 * 1.01, codes=(25, 128, 231),
+             bypass_reals=(24.0, 24.0 + 204.8 * 0.8)):
+    return [
+        (36e-6, 0.6, False, codes[1], 128.2, 12),
+        (42e-6, 0.2, False, codes[0], low_real, 12),
+        (57e-6, 1.0, False, codes[2], high_real, 12),
+        (66e-6, 0.2, True, 24, bypass_reals[0], 14),
+        (72e-6, 1.0, True, 188, bypass_reals[1], 14),
+    ]
+
+
+def run(tmp_path, conversions, **kwargs):
+    path = tmp_path / "convert.dat"
+    convert_record.write(path, convert_record.build(conversions, **kwargs))
+    return measure.figures(measure.load(path))
+
+
+# Known answers
+def test_gain_error_known_answer(tmp_path):
+    result = run(tmp_path, standard())
+    assert result["gain_error_pct"] == pytest.approx(1.0, abs=0.02)
+    assert result["gain_error_untrimmed_pct"] == pytest.approx(-20.0, abs=0.02)
+
+
+def test_gain_error_sign(tmp_path):
+    result = run(tmp_path, standard(high_real=26.0 + 204.8 * 0.99))
+    assert result["gain_error_pct"] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_integer_gain_error(tmp_path):
+    result = run(tmp_path, standard(codes=(25, 128, 230)))
+    assert result["gain_error_integer_pct"] == pytest.approx(100 * (205 / 204.8 - 1), abs=1e-6)
+
+
+def test_wake_times(tmp_path):
+    result = run(tmp_path, standard(), wake_valid=34.5e-6, warm=(87e-6, 98.2e-6, 255))
+    assert result["wake_us"] == pytest.approx(33.5, abs=0.01)
+    assert result["warm_wake_us"] == pytest.approx(11.2, abs=0.01)
+    assert result["warm_code"] == 255
+
+
+def test_trim_code(tmp_path):
+    assert run(tmp_path, standard())["trim_code"] == 12
+
+
+# Worst code error in either position
+@pytest.mark.parametrize("codes, worst", [((25, 131, 231), 3.0), ((29, 128, 230), 3.4),
+                                          ((25, 128, 236), 5.6)])
+def test_code_error_picks_worst(tmp_path, codes, worst):
+    result = run(tmp_path, standard(codes=codes))
+    assert result["code_error_lsb"] == pytest.approx(worst, abs=1e-9)
+
+
+def test_later_conversion_wins(tmp_path):
+    conversions = standard() + [(48e-6, 1.0, False, 230, 26.0 + 204.8 * 1.005, 12)]
+    conversions.sort()
+    result = run(tmp_path, conversions)
+    assert result["gain_error_pct"] == pytest.approx(1.0, abs=0.02)
+    conversions[2:4] = [conversions[3], conversions[2]]
+    conversions[2] = (48e-6,) + conversions[2][1:]
+    conversions[3] = (57e-6,) + conversions[3][1:]
+    result = run(tmp_path, conversions)
+    assert result["gain_error_pct"] == pytest.approx(0.5, abs=0.02)
+
+
+# Missing and garbled input
+def test_missing_bypass_conversion_fails(tmp_path):
+    with pytest.raises(measure.RecordError):
+        run(tmp_path, standard()[:3])
+
+
+def test_missing_crossing_fails(tmp_path):
+    conversions = standard()
+    start, volts, bypass, code, _, trim = conversions[2]
+    conversions[2] = (start, volts, bypass, code, 400.0, trim)
+    with pytest.raises(measure.RecordError):
+        run(tmp_path, conversions)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(measure.RecordError):
+        measure.load(ROOT / "tests" / "cases" / "convert_garbled.dat")
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["measure_convert.py", str(tmp_path / "absent.dat")]) == 1
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "convert.dat"
+    path.write_text("time v(en)\n0 0\n1 1\n")
+    with pytest.raises(measure.RecordError):
+        measure.load(path)
+
+
+def test_missing_wake_up_fails(tmp_path):
+    path = tmp_path / "convert.dat"
+    rows = convert_record.build(standard(), bypass_wake=None)
+    convert_record.write(path, rows)
+    with pytest.raises(measure.RecordError):
+        measure.figures(measure.load(path))
