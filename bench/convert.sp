@@ -5,23 +5,9 @@
 .include $ROOT/spice/lt_top.spice
 .include $ROOT/spice/lt_integrator.spice
 .include $ROOT/bench/lib/bench_bias.spice
+.include $ROOT/bench/lib/bench_sources.spice
 .include $ROOT/bench/lib/sequencer_cosim.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* ----------------------------------------------------------------------------
-* Supplies and references
-* ----------------------------------------------------------------------------
-vdda  vdda  0 {vdd}
-vddd  vddd  0 {vddd}
-vrp   vrp_s 0 1.05
-vrn   vrn_s 0 0.55
-rrp   vrp_s vrefp 100
-rrn   vrn_s vrefn 100
-vlo   vlo_s 0 0.1
-rlo   vlo_s vlo 1k
-vmd   vmid_s 0 0.6
-rmd   vmid_s vmid 1k
-xib   ibias vdda bench_ibias
 
 * ----------------------------------------------------------------------------
 * Test sequence, stepped by the converter's own DONE pulses
@@ -60,8 +46,6 @@ rin   vin_s vin 10k
 * ----------------------------------------------------------------------------
 * Clock and control pins
 * ----------------------------------------------------------------------------
-vclk  clk_s 0 pulse(0 {vddd} 5n 0.5n 0.5n 15.125n 31.25n)
-rclk  clk_s clk 50
 vrst  rstn_s 0 pwl(0 0 0.3u 0 0.3005u {vddd})
 rrst  rstn_s rst_n 50
 ben   en_s  0 v = (time > 1u ? {vddd} : 0)*(1 - v(sleep_a)*(1 - v(late)))
@@ -100,7 +84,7 @@ cl9 done  0 10f
 
 .control
 set num_threads=1
-save v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin)
+save v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s)
 + v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xtop.xcmp.op) v(xtop.xcmp.om)
@@ -111,6 +95,6 @@ let trimcode = 16*(v(trim4) gt 0.8) + 8*(v(trim3) gt 0.8) + 4*(v(trim2) gt 0.8) 
 let preamp = v(xtop.xcmp.op) - v(xtop.xcmp.om)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin) code trimcode preamp
+wrdata convert.dat v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s) code trimcode preamp
 .endc
 .end

@@ -25,7 +25,7 @@ LOGIC_THRESHOLD = 0.8
 SETTLED = 0.5e-6
 WAKES = 3
 COLUMNS = ("time", "v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)",
-           "v(cal_bypass)", "v(vin)", "code", "trimcode", "preamp")
+           "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp")
 
 
 class RecordError(Exception):
@@ -96,8 +96,8 @@ def conversions(record):
         found.append({
             "done": float(done),
             "start": start,
-            "vin": value_at(time, record["v(vin)"], hold),
-            "vin_span": float(np.ptp(record["v(vin)"][window])) if window.any() else math.inf,
+            "vin": value_at(time, record["v(vin_s)"], hold),
+            "vin_span": float(np.ptp(record["v(vin_s)"][window])) if window.any() else math.inf,
             "bypass": value_at(time, record["v(cal_bypass)"], start) > LOGIC_THRESHOLD,
             "bypass_steady": bool(np.all((record["v(cal_bypass)"][window] > LOGIC_THRESHOLD)
                                          == (value_at(time, record["v(cal_bypass)"], start) > LOGIC_THRESHOLD))),

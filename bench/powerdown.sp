@@ -4,34 +4,20 @@
 .include $ROOT/spice/lt_top.spice
 .include $ROOT/spice/lt_integrator.spice
 .include $ROOT/bench/lib/bench_bias.spice
+.include $ROOT/bench/lib/bench_sources.spice
 .include $ROOT/bench/lib/sequencer_cosim.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
-* Supplies, references and inputs
+* Input
 * ----------------------------------------------------------------------------
-vdda  vdda  0 {vdd}
-vddd  vddd  0 {vddd}
-vrp   vrp_s 0 1.05
-vrn   vrn_s 0 0.55
-rrp   vrp_s vrefp 100
-rrn   vrn_s vrefn 100
-vlo   vlo_s 0 0.1
-rlo   vlo_s vlo 1k
-vmd   vmid_s 0 0.6
-rmd   vmid_s vmid 1k
 vin   vin_s 0 1.1
 rin   vin_s vin 10k
-
-* IBIAS from VDDA through a real mirror
-xib   ibias vdda bench_ibias
 
 * ----------------------------------------------------------------------------
 * Clock and control pins
 * ----------------------------------------------------------------------------
 * EN high for a short wake phase first, so the bias has run before power-down
-vclk  clk_s 0 pulse(0 {vddd} 5n 0.5n 0.5n 15.125n 31.25n)
-rclk  clk_s clk 50
 ven   en_s  0 pwl(0 0 0.2u 0 0.2005u {vddd} 3u {vddd} 3.0005u 0)
 ren   en_s  en 50
 vrst  rstn_s 0 pwl(0 0 0.1u 0 0.1005u {vddd})

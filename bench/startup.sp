@@ -4,32 +4,20 @@
 .include $ROOT/spice/lt_top.spice
 .include $ROOT/spice/lt_integrator.spice
 .include $ROOT/bench/lib/bench_bias.spice
+.include $ROOT/bench/lib/bench_sources.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param start = 0
 
 * ----------------------------------------------------------------------------
-* Supplies, references and inputs
+* Input
 * ----------------------------------------------------------------------------
-vdda  vdda  0 {vdd}
-vddd  vddd  0 {vddd}
-vrp   vrp_s 0 1.05
-vrn   vrn_s 0 0.55
-rrp   vrp_s vrefp 100
-rrn   vrn_s vrefn 100
-vlo   vlo_s 0 0.1
-rlo   vlo_s vlo 1k
-vmd   vmid_s 0 0.6
-rmd   vmid_s vmid 1k
 vin   vin_s 0 0.6
 rin   vin_s vin 10k
-xib   ibias vdda bench_ibias
 
 * ----------------------------------------------------------------------------
 * Control pins at their wake-phase levels
 * ----------------------------------------------------------------------------
-vclk  clk_s 0 pulse(0 {vddd} 5n 0.5n 0.5n 15.125n 31.25n)
-rclk  clk_s clk 50
 ven   en_s  0 pwl(0 0 0.2u 0 0.2005u {vddd})
 ren   en_s  ana_en 50
 vrst  rst_int 0 {vddd}
@@ -68,7 +56,7 @@ xtop vin vmid vlo vrefp vrefn ibias clk
 
 .control
 set num_threads=1
-save v(vdda) v(xtop.op) v(xtop.on) v(xtop.xcmp.op) v(xtop.xcmp.om)
+save v(vdda) v(xtop.op) v(xtop.on) v(xtop.xint.xloop.vcmb) v(xtop.xcmp.op) v(xtop.xcmp.om)
 let settle = vector(2)
 let rail = vector(1)
 let tol = 1e-3
@@ -82,11 +70,12 @@ while run < 2
   let rail[0] = v(vdda)[0]
   linearize
   let late = 0
-  foreach node xtop.op xtop.on xtop.xcmp.op xtop.xcmp.om
+  foreach node xtop.op xtop.on xtop.xint.xloop.vcmb xtop.xcmp.op xtop.xcmp.om
     let wave = v($node)
     let final = wave[length(wave) - 1]
     let outside = abs(wave - final) gt tol
     let last = vecmax(outside*time)
+    echo "run $&run $node settles at $&last s"
     if last > late
       let late = last
     end

@@ -77,10 +77,14 @@ let span_low = 1 - rc[0]/rc_centre
 let span_pct = 100*min(span_high, span_low)
 let steps = rc[1,31] - rc[0,30]
 let step_pct = 100*vecmax(steps)/rc_centre
+let rc_code0_us = rc[0]*1e6
 let rc_code12_us = rc[12]*1e6
+let rc_code31_us = rc[31]*1e6
 print rc
 echo "span_pct = $&span_pct"
 echo "step_pct = $&step_pct"
+echo "rc_code0_us = $&rc_code0_us"
 echo "rc_code12_us = $&rc_code12_us"
+echo "rc_code31_us = $&rc_code31_us"
 .endc
 .end

@@ -118,3 +118,50 @@ regular-VT header sits above the LVT loads.
 With ngspice's default tolerances the floating 2 pF nodes drooped 1 to 2 mV
 at ff_hot, against 0.06 mV with tighter charge and relative tolerances. The
 channel currents were about 1 pA, so the droop was numerical.
+
+3. Sequencer
+============
+
+3.1 Unknown outputs when EN and RST_N start low together
+--------------------------------------------------------
+
+With EN and RST_N both low from time zero, Icarus saw no reset edge and left
+14 output bits unknown. The reset testbench now starts its inputs unknown
+and asserts RST_N at 5 ns, which is how a real power-up reaches the block.
+
+3.2 EN falling close to the commit edge in the gate netlist
+-----------------------------------------------------------
+
+With the kit's cell delays, EN falling within about 0.3 ns of the edge that
+writes the stored code can land either way. The commit testbench accepts
+either outcome there, and still checks at every offset that a warm wake-up
+never uses a wrong code.
+
+3.3 Cost of the gate netlist in ngspice
+---------------------------------------
+
+The synthesised sequencer (234 cells, about 2,660 transistors) costs about
+140 CPU seconds per simulated microsecond with KLU, and twice that without.
+An 8 us deck reached the 30-minute limit of a run. The current bench
+therefore skips the search with CAL_BYPASS and measures one conversion at
+mid-scale, with KLU on.
+
+4. Benches
+==========
+
+4.1 Input pin kicked at the hold edge
+-------------------------------------
+
+The convert bench first classified each conversion by the VIN pin at the
+falling edge of trk. The sampler's charge injection kicks that pin by up to
+30 mV for a few nanoseconds through the 10 kOhm source, so settled
+conversions were rejected. The bench now records the source behind the
+10 kOhm, which is the level the conversion is meant to hold.
+
+4.2 Mode pins read only at a wake-up
+------------------------------------
+
+CAL_BYPASS and KEEP are read when the sequencer wakes, so a bench that
+raised CAL_BYPASS between conversions got trimmed codes. The convert bench
+now drops EN for 1 us before each mode change, stepped by a counter of the
+converter's own DONE pulses.

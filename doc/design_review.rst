@@ -39,7 +39,7 @@ project that covers it. A row whose cover is not built yet says so.
      - Decisions from before the first latch edge of the ramp are ignored,
        the decision is the first sample that reads crossed, the raw counter
        has 9 bits and the code is clamped.
-     - Icarus test ``stale_decision``; convert bench
+     - Icarus test ``tb_stale_decision``; convert bench
    * - R3
      - EN falling during search step 1 leaves the trial code in the store,
        and the next wake-up reuses it. CAL_BYPASS wrote the same store.
@@ -47,14 +47,14 @@ project that covers it. A row whose cover is not built yet says so.
      - The search runs in a trial register and is committed with a valid
        flag after step 5. RST_N and RECAL clear the flag. CAL_BYPASS selects
        the nominal code through a multiplexer.
-     - Icarus test ``interrupted_search``
+     - Icarus test ``tb_interrupted_search``
    * - R4
      - EN dropped together with a stopped CLK is never seen by the
        synchroniser, and the sequencer resumes an old ramp.
      - serious
      - EN low resets the phase machine and the counter asynchronously, and
        its rising edge is taken through the synchroniser.
-     - Icarus test ``en_low_clock_stopped``
+     - Icarus test ``tb_async_enable``
    * - R5
      - The bench's 10 uA on IBIAS flows to VSS in power-down, about 10.5 uA
        against the 1 uA limit.
@@ -87,7 +87,7 @@ project that covers it. A row whose cover is not built yet says so.
      - VALID is not cleared across power-down, so an old code is read.
      - minor
      - VALID falls with EN and with RST_N.
-     - Icarus tests ``en_low_clock_stopped`` and ``reset_outputs``
+     - Icarus tests ``tb_async_enable`` and ``tb_reset``
    * - R10
      - A VDDA clock buffer ahead of the latch-clock gate toggles in
        power-down.
@@ -131,7 +131,7 @@ Each was checked as listed.
      - Every wake-up calibrates unless the KEEP input is high and a valid
        code is stored. KEEP may be used only while the die temperature stays
        within the window given in the port table of the README.
-     - Icarus test ``keep_warm_wake``; convert bench (warm wake-up with KEEP)
+     - Icarus test ``tb_keep``; convert bench (warm wake-up with KEEP)
    * - S2
      - A low-RC part at -40 C (RC -28 %) ends the search at code 31 with
        -2.2 % of gain error, although the bank's range could cover it.
@@ -154,4 +154,4 @@ Each was checked as listed.
      - serious
      - The code is written first, and the valid flag is set one cycle later
        only if the phase machine is still running.
-     - Icarus test ``abort_at_commit``
+     - Icarus test ``tb_commit_edge``

@@ -33,14 +33,16 @@ xnt0     t0b    trim0  vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.25 ad
 xpt0     t0b    trim0  vdda   vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ----------------------------------------------------------------------------
-* Reference switches and input short
+* Reference switches
 * ----------------------------------------------------------------------------
-xnrn     an     rstb   vrefn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xprn     an     rst    vrefn  vdda  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xnrp     ap     rstb   vrefp  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xprp     ap     rst    vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT: 1.05 V passes at 1.62 V
-xnsh     an     rst    ap     vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xpsh     an     rstb   ap     vdda  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* The references stay connected through the reset, so the input resistors'
+* own capacitance is already charged when the ramp starts. Opened in reset,
+* they delayed the ramp by 0.6 clock periods. The reset output then sits a
+* few mV from zero, which the preamplifier's auto-zero stores.
+xnrn     an     en     vrefn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprn     an     enb    vrefn  vdda  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xnrp     ap     en     vrefp  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xprp     ap     enb    vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT: 1.05 V passes at 1.62 V
 
 * ----------------------------------------------------------------------------
 * Input resistors

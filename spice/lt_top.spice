@@ -57,12 +57,12 @@ cw2 pbias vss 40f
 * Common-mode level
 * ----------------------------------------------------------------------------
 * VCM = (VREFP + VREFN)/2, opened in power-down
-xrc1 vrefp vcm_a vss sky130_fd_pr__res_high_po w=1 l=150               $ 49 kOhm, 5 uA from the references
-xrc2 vcm_b vrefn vss sky130_fd_pr__res_high_po w=1 l=150
-xtn  vcm_a en  vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp  vcm_a enb vcm vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbn  vcm en  vcm_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp  vcm enb vcm_b vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each switch sits where its own type conducts best, so their small drops
+* stay alike at ss_cold and VCM stays at the midpoint.
+xsp  vrefp enb vcm_a vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT, 1.05 V source at 1.62 V
+xrc1 vcm_a vcm vss sky130_fd_pr__res_high_po w=1 l=150                                          $ 49 kOhm, 5 uA from the references
+xrc2 vcm vcm_b vss sky130_fd_pr__res_high_po w=1 l=150
+xsn  vcm_b en  vrefn vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1.07 V overdrive at 0.55 V
 xcv1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                       $ 1 pF against switching kicks
 
 * ----------------------------------------------------------------------------

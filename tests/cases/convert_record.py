@@ -11,7 +11,7 @@ PERIOD = 31.25e-9
 HIGH = 1.8
 EDGE = 0.5e-9
 COLUMNS = ("time", "v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)",
-           "v(cal_bypass)", "v(vin)", "code", "trimcode", "preamp")
+           "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp")
 
 
 class Signal:
