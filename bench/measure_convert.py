@@ -6,10 +6,11 @@
 
 Each conversion is found from its DONE pulse. Its ramp starts at the last
 falling edge of rst_int before the pulse, and the held input is the bench
-input at the last falling edge of trk before that, which must have been steady for
-0.5 us. The real-valued code is the ramp time to the preamplifier's output
-crossing, in clock periods. The record holds three wake-ups: the cold one,
-one with CAL_BYPASS, and the warm one with KEEP.
+source at the last falling edge of trk before that, which must have been
+steady for 0.5 us. The real-valued code is the ramp time to the last rising
+zero crossing of the preamplifier's output before the ramp stops, in clock
+periods. The record holds three wake-ups: the cold one, one with CAL_BYPASS,
+and the warm one with KEEP.
 """
 
 import math
@@ -79,6 +80,7 @@ def conversions(record):
     time = record["time"]
     done_times = crossings(time, record["v(done)"], LOGIC_THRESHOLD)
     ramp_starts = crossings(time, record["v(rst_int)"], LOGIC_THRESHOLD, rising=False)
+    ramp_ends = crossings(time, record["v(rst_int)"], LOGIC_THRESHOLD)
     track_ends = crossings(time, record["v(trk)"], LOGIC_THRESHOLD, rising=False)
     preamp_rises = crossings(time, record["preamp"], 0.0)
 
@@ -90,7 +92,13 @@ def conversions(record):
         hold = last_before(track_ends, start)
         if hold is None:
             continue
-        cross = preamp_rises[(preamp_rises > start) & (preamp_rises < done)]
+        later_ends = ramp_ends[ramp_ends > start]
+        end = float(later_ends[0]) if later_ends.size else done
+
+        # Latch kickback can lift the preamplifier output above zero for a
+        # moment early in the ramp, so the crossing is the last one before
+        # the ramp stops.
+        cross = preamp_rises[(preamp_rises > start) & (preamp_rises < end)]
         code = int(round(value_at(time, record["code"], done + 0.5 * PERIOD)))
         window = (time >= hold - SETTLED) & (time <= done)
         found.append({
@@ -102,7 +110,7 @@ def conversions(record):
             "bypass_steady": bool(np.all((record["v(cal_bypass)"][window] > LOGIC_THRESHOLD)
                                          == (value_at(time, record["v(cal_bypass)"], start) > LOGIC_THRESHOLD))),
             "code": code,
-            "real_code": float((cross[0] - start) / PERIOD) if cross.size else None,
+            "real_code": float((cross[-1] - start) / PERIOD) if cross.size else None,
             "trim": int(round(value_at(time, record["trimcode"], start + PERIOD))),
         })
     return found

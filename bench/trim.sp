@@ -1,4 +1,3 @@
-* ============================================================================
 * trim.sp   RC product of the integrator at every capacitor code
 * ============================================================================
 * The integrator has no DC feedback while it integrates, so both references

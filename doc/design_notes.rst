@@ -165,3 +165,60 @@ CAL_BYPASS and KEEP are read when the sequencer wakes, so a bench that
 raised CAL_BYPASS between conversions got trimmed codes. The convert bench
 now drops EN for 1 us before each mode change, stepped by a counter of the
 converter's own DONE pulses.
+
+5. Converter top
+================
+
+5.1 VCM 100 mV low at ss_cold
+-----------------------------
+
+The power-down switches of the VCM divider were transmission gates at the
+divider's midpoint. At ss_cold neither half conducted well near 0.8 V, the
+two gates dropped unequally, and VCM sat at 0.70 V. The output common mode
+followed it, the ramp clipped near the NMOS floor of the OTA, and a 1.1 V
+input read 221 after a warm wake-up. Each switch now sits at the end where
+its own type conducts best (an LVT PMOS at VREFP, an NMOS at VREFN), and VCM
+is 0.796 V at ss_cold (startup bench, schematic).
+
+5.2 Start-up of 3.48 us at ss_cold
+----------------------------------
+
+From outputs at VDDA the integrator undershot to 0.15 V and recovered only
+after 3.5 us, past the 96-cycle wake phase. Most of it came from the low VCM
+of note 5.1, which left the OTA tail without headroom. With VCM corrected the
+start-up is 2.79 us at ss_cold (startup bench, schematic), the CMFB's VCM
+follower being the last node to settle.
+
+5.3 Ramp delayed by 0.6 clock periods
+-------------------------------------
+
+The real-valued codes sat 0.7 LSB above the ideal ones at every input, and
+the single-point calibration turned that delay into -0.55 % of gain. The
+input resistors (413 kOhm with about 100 fF of poly-to-substrate
+capacitance) were disconnected from the references in reset, so their own
+capacitance had to charge before the full current reached the virtual
+ground. The references now stay connected through the reset, which leaves a
+reset output of a few millivolts that the auto-zero stores. The delay fell
+from 0.61 to 0.31 clock periods (a ramp deck on the integrator level at tt,
+schematic).
+
+5.4 Slow wake-up after an overrange ramp
+----------------------------------------
+
+A conversion with CAL_BYPASS at ss_cold runs past full scale, and EN can fall
+at any point. The banks then kept up to 0.7 V across them through the
+power-down, and at the next wake-up the common mode of the integrator was
+still 0.23 V high when the wake phase ended (a deck that repeats that
+sequence on the analog top at ss_cold). The integrator now discharges its
+outputs, virtual grounds and plate level to VSS while EN is low, so every
+wake-up starts from the state that the startup bench checks.
+
+5.5 Plate-level follower too slow from a rail
+---------------------------------------------
+
+With the start-up from VDDA at code 3 (the landing code at ss_cold), the
+follower that drives the unselected bank plates settled last, 3.08 us after
+EN against the 3 us limit, because its 10 uA slewed about 12 pF of plates.
+Its tail now carries 30 uA with a pair twice as wide, and the start-up at
+code 3 is 2.63 us (a copy of the startup bench at code 3, ss_cold). The
+startup bench itself stays at code 12.

@@ -155,3 +155,25 @@ Each was checked as listed.
      - The code is written first, and the valid flag is set one cycle later
        only if the phase machine is still running.
      - Icarus test ``tb_commit_edge``
+
+3. Changes after the reviews
+============================
+
+One change to the plan was made after both reviews, and it has not had an
+independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The input resistors stay connected to the references through the
+       reset, and the input-shorting switches are removed. The integrator in
+       reset is an inverting amplifier with a gain of about 0.015, whose
+       output offset of a few millivolts is stored by the auto-zero.
+     - The charge of the resistors' own capacitance delayed each ramp by
+       0.6 clock periods, which the single-point calibration turned into
+       -0.55 % of gain.
+     - convert bench at every corner

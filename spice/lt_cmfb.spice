@@ -36,11 +36,11 @@ xm4      dref   dref   vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad
 * not from VCM itself. Through those units the virtual grounds' common mode
 * kicks the 50 kOhm VCM node, which, as the CMFB reference, turned the
 * common-mode loop unstable in reset.
-xm21     bx     vcm    btail  vss   sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
-xm22     vcmb   vcmb   btail  vss   sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
-xm23     bx     bx     vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58
-xm24     vcmb   bx     vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58
-xm25     btail  ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ 10 uA
+xm21     bx     vcm    btail  vss   sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xm22     vcmb   vcmb   btail  vss   sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xm23     bx     bx     vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xm24     vcmb   bx     vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xm25     btail  ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=30   l=2    ad=8.7   as=8.7   pd=60.58 ps=60.58 $ 30 uA, slews the unselected plates from a rail within the wake phase
 xcb      vcmb   vss          sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 
 * ----------------------------------------------------------------------------

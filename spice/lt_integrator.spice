@@ -81,6 +81,18 @@ xprsn    vgn    rstb   qn     vdda  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad
 xrrn     qn     on     vss   sky130_fd_pr__res_high_po   w=1 l=12
 
 * ----------------------------------------------------------------------------
+* Power-down discharge
+* ----------------------------------------------------------------------------
+* EN low empties the banks, so every wake-up starts from VSS whatever the
+* last ramp left on them. A warm wake-up after an overrange ramp otherwise
+* spent the whole wake phase recovering its common mode at ss_cold.
+xdop     op     enb    vss    vss   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 30 ns into the banks
+xdon     on     enb    vss    vss   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdgp     vgp    enb    vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ L = 0.5 against leakage into the virtual ground
+xdgn     vgn    enb    vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdcm     vcmb   enb    vss    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
 * Wire loads (estimated)
 * ----------------------------------------------------------------------------
 cw1      vgp    vss    20f

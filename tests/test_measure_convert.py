@@ -117,3 +117,10 @@ def test_missing_wake_up_fails(tmp_path):
     convert_record.write(path, rows)
     with pytest.raises(measure.RecordError):
         measure.figures(measure.load(path))
+
+
+def test_kickback_early_in_ramp_is_ignored(tmp_path):
+    path = tmp_path / "convert.dat"
+    convert_record.write(path, convert_record.build(standard(), kick=2))
+    result = measure.figures(measure.load(path))
+    assert result["gain_error_pct"] == pytest.approx(1.0, abs=0.02)

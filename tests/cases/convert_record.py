@@ -32,10 +32,12 @@ class Signal:
 
 
 def build(conversions, wake_valid=34.5e-6, bypass_wake=(63e-6, 64e-6),
-          warm=(87e-6, 98.2e-6, 255), end=100e-6):
+          warm=(87e-6, 98.2e-6, 255), end=100e-6, kick=None):
     """conversions: (start time, held volts, bypass, integer code, real code, trim).
 
     bypass_wake: EN falling and rising times of the wake-up with CAL_BYPASS.
+    kick: clock periods after each ramp start at which the preamplifier output
+    is lifted above zero for one period, as latch kickback can do.
     """
     en, valid, done = Signal(0.0), Signal(0.0), Signal(0.0)
     rst, trk, bypass = Signal(HIGH), Signal(HIGH), Signal(0.0)
@@ -54,6 +56,9 @@ def build(conversions, wake_valid=34.5e-6, bypass_wake=(63e-6, 64e-6),
         trk.step(start - 3 * PERIOD, 0.0)
         trk.step(start + 2 * PERIOD, HIGH)
         rst.step(start, 0.0)
+        if kick is not None:
+            preamp.step(start + kick * PERIOD, 0.2)
+            preamp.step(start + (kick + 1) * PERIOD, -0.5)
         preamp.step(start + real * PERIOD - EDGE / 2, 0.5)
         finish = start + (integer + 3) * PERIOD
         rst.step(finish, HIGH)
