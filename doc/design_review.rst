@@ -130,7 +130,7 @@ Each was checked as listed.
      - serious
      - Every wake-up calibrates unless the KEEP input is high and a valid
        code is stored. KEEP may be used only while the die temperature stays
-       within the window given in the port table of the README.
+       within the window given in section 2 (Ports) of the lumtick overview.
      - Icarus test ``tb_keep``; convert bench (warm wake-up with KEEP)
    * - S2
      - A low-RC part at -40 C (RC -28 %) ends the search at code 31 with
@@ -139,7 +139,8 @@ Each was checked as listed.
      - The input resistors are raised so that tt lands at code 12. The code
        range then corrects RC from about -29 % to +34 %, and the nominal
        bypass code is 01100.
-     - trim bench (range); a low-RC, -40 C run is not built yet
+     - project rows trim_reach_low_rc (ff_hot at -40 C) and
+       trim_reach_high_rc (ss_cold at 85 C) on the trim bench
    * - S3
      - The gain row is judged on the schematic, while the specification
        asks for the extracted core. Routing capacitance on one bank bit can

@@ -1,6 +1,6 @@
 # lumtick
 
-lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, built on SKY130 1.8 V devices. It converts a divided rail of 0.1 to 1.1 V, taken through a 10 kOhm source, and is powered down between conversions. A single-slope gain follows the absolute RC product of its integrator, which the kit spreads by -22 % to +24 % over its corners. lumtick therefore trims its own RC at each cold wake-up with the RC auto-calibration loop of a direct-conversion tuner baseband (M.-C. Kuo et al., "A 1.2 V 114 mW Dual-Band Direct-Conversion DVB-H Tuner in 0.13 um CMOS", Section IV-B). A five-step binary search sets a 5-bit feedback-capacitor code so that the ramp reaches a mid-scale bench level in 128 clock periods, and every conversion then reuses the same ramp, sampler and comparator.
+lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, built on SKY130 1.8 V devices. It converts a divided rail of 0.1 to 1.1 V, taken through a 10 kOhm source, and is powered down between conversions. A single-slope gain follows the absolute RC product of its integrator, which moves by +26 % (ss_cold) and -22 % (ff_hot) from its typical value at a fixed capacitor code (trim bench, schematic). lumtick therefore trims its own RC at each cold wake-up with the RC auto-calibration loop of a direct-conversion tuner baseband (M.-C. Kuo et al., "A 1.2 V 114 mW Dual-Band Direct-Conversion DVB-H Tuner in 0.13 um CMOS", Section IV-B). A five-step binary search sets a 5-bit feedback-capacitor code so that the ramp reaches a mid-scale bench level in 128 clock periods, and every conversion then reuses the same ramp, sampler and comparator.
 
 ```
  VIN --10k--+                                   VREFP   VREFN
@@ -22,9 +22,32 @@ lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, b
 
 ## 1 Key parameters
 
-The table below gives each figure of the specification with the run that produced it. Every figure comes from transistor-level schematics with junction areas and estimated wire loads, simulated by ngspice under `signoff`. No block has been drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
+The table below gives each row of the specification with its result from one run, `signoff run signoff/lumtick.toml` inside `.ci/run` on commit ff8a97e. Every figure comes from transistor-level schematics with junction areas and estimated wire loads, simulated by ngspice. No block has been drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet. Each row gives its worst value over the corners that it is judged at (tt 1.8 V 25 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C).
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Gain error after trim (0.2 and 1.0 V), real-valued codes | within +-2 %FS | +0.73 %FS (tt +0.36, ff_hot +0.10) | ss_cold | met on the schematic, extracted core not drawn yet |
+| Gain error after trim, integer codes (printed beside it) | printed | +0.59 %FS (tt +0.10, ff_hot +0.10) | ss_cold | printed |
+| Gain error before trim (CAL_BYPASS) | printed | +24.6 %FS, -21.6 %FS | ss_cold, ff_hot | printed |
+| Offset, 30 mismatch samples | within +-4 LSB at 3 sigma | -0.62 to +0.51 LSB | tt | met |
+| Enable to first valid code at mid-scale | at most 45 us | 33.5 us | ss_cold | met |
+| Supply current while converting, logic included | at most 0.75 mA | 0.342 mA (VDDA 0.321, VDDD 0.021) | tt | met |
+| Power-down current of VDDA | at most 1 uA | 0.163 uA | ff_hot | met |
+| Trim span each side of the centre RC | at least 30 % | 30.61 % | ff_hot | met |
+| Largest trim step | at most 2 % | 1.976 % | ss_cold | met |
+| Code error of trimmed conversions at 0.2, 0.6, 1.0 V | at most 6 LSB | 1.6 LSB (tt 0.6) | ss_cold | met |
+| Integrator phase margin, codes 0 and 31 | at least 60 deg | 72.4 deg | ff_hot | met |
+| CMFB phase margin | at least 45 deg | 74.9 deg | ff_hot | met |
+| Preamplifier phase margin in auto-zero | at least 60 deg | 66.2 deg | ss_cold | met |
+| Start-up of integrator and preamplifier, either rail | at most 3 us | 2.78 us | ss_cold | met |
+| Warm wake-up to a full-scale code (stretch) | at most 12 us | 11.25 us | every corner | met |
+| Sequencer testbenches (failures, checks, unknown outputs after reset) | 0, at least 64, 0 | 0, 2427, 0 | one run | met, around a behavioural model of the analog path |
+| RC at code 31, low-RC part at -40 C (project row) | at least 4.0 us | 4.11 us | ff_hot at -40 C | met |
+| RC at code 0, high-RC part at 85 C (project row) | at most 4.0 us | 3.96 us | ss_cold at 85 C | met |
+| INL, DNL and agreement on the model | 1 LSB, 0.5 LSB, 1 LSB | not measured | | open, the model is not built yet |
+| Sequencer flow slack and violations | at least 0 ns, 0 | not measured | | open, the flow is not built yet |
+
+The trim landed at code 12 at tt, 3 at ss_cold and 25 at ff_hot. The offset row comes from the offset bench alone, with a bench ramp in place of the integrator, so the decision noise is not in it. ngspice devices are silent in transient, and the noise estimate from .noise is not made yet.
 
 Rows marked open are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -52,7 +75,7 @@ The IP has the following ports. Logic levels follow VDDD, and the analog pins ar
 | DONE | out | logic | one-cycle pulse each time DOUT takes a new code |
 | TRIM[4:0] | out | logic | capacitor code in use |
 
-Every wake-up calibrates unless KEEP is high and a valid code is stored. The RC product of the kit's resistor and capacitor drifts by about 0.05 % per degree, and the search leaves up to 1.3 % of residual, so KEEP must be used only while the die temperature stays within 5 C of the temperature at the last calibration.
+Every wake-up calibrates unless KEEP is high and a valid code is stored. The RC product drifts by about 0.05 % per degree (RC at code 12 from 3.89 us at -40 C to 4.14 us at 85 C, trim bench at tt, schematic), and the search leaves up to 1.3 % of residual, so KEEP must be used only while the die temperature stays within 5 C of the temperature at the last calibration.
 
 ## 3 Operation
 
@@ -85,4 +108,17 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI_TIMES
+CI runs `make test` from `.ci/run`. Its last run took 1,746 s of wall time on 8 cores (commit ff8a97e), against a target of 30 minutes. The CPU time of one run of each bench is given below, taken from `time signoff sim` on single benches while designing and from the ngspice processes of that CI run.
+
+| Bench | CPU time of one run |
+|---|---|
+| convert (78 us, sequencer in d_cosim) | about 25 min at each corner |
+| current (8.2 us, sequencer as 234 kit cells) | about 19 min |
+| offset | about 19 s for each of 30 samples |
+| powerdown | about 2.7 min |
+| startup | about 1.5 min |
+| trim | about 13 s |
+| stability | about 6 s |
+| logic | about 3 s |
+
+The convert and current benches set the wall time. On a machine with 2 cores the whole run is estimated at about an hour, from about 120 CPU minutes.
