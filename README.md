@@ -108,7 +108,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI runs `make test` from `.ci/run`. Its last run took 1,746 s of wall time on 8 cores (commit ff8a97e), against a target of 30 minutes. The CPU time of one run of each bench is given below, taken from `time signoff sim` on single benches while designing and from the ngspice processes of that CI run.
+CI runs `make test` from `.ci/run`. It took 1,746 s of wall time on 8 cores for commit ff8a97e and 1,871 s for commit 5fa4337, which gave the same figures, against a target of 30 minutes. The CPU time of one run of each bench is given below, taken from `time signoff sim` on single benches while designing and from the ngspice processes of that CI run.
 
 | Bench | CPU time of one run |
 |---|---|
