@@ -27,7 +27,8 @@ off regular device or has no DC path in power-down.
 The OTA tail ran at 0.23 V of drain-source voltage against 0.70 V on its
 reference diode, so the mirror did not copy its current. The mirrors now
 have L = 2 um and the CMFB pair runs at the current density of the OTA
-pair. The error at the operating point fell to 0.2 mV.
+pair. The error at the operating point fell to 0.2 mV (an operating-point
+deck of the integrator at tt, schematic).
 
 1.3 Start-up deadlock in reset
 ------------------------------
@@ -65,7 +66,8 @@ degrees (stability bench, schematic).
 ----------------------------------------------
 
 The reset switch was made three times wider and its poly resistor cut from
-6.8 kOhm to 4.2 kOhm. The residue after 1 us is now 0.02 mV.
+6.8 kOhm to 4.2 kOhm. The residue after 1 us is now 0.02 mV (a ramp deck of
+the integrator at ss_cold, code 31, schematic).
 
 2. Sampler and comparator
 =========================
@@ -103,20 +105,23 @@ wide enough to keep the preamplifier's margin.
 -------------------------------------------
 
 The track and swap gates reached 33 kOhm at 0.75 V and ss_cold. They are now
-NMOS W = 2 um with LVT PMOS W = 6 um, 12.5 kOhm at worst.
+NMOS W = 2 um with LVT PMOS W = 6 um, 12.5 kOhm at worst (a
+switch-resistance deck at ss_cold, schematic).
 
 2.6 Comparator power-down current of 0.24 uA at ff_hot
 ------------------------------------------------------
 
 Minimum-length logic gates leak about 40 nA each at ff_hot. Every logic gate
-of the sampler and comparator now has L = 0.5 um (2.4 nA in all), and a
+of the sampler and comparator now has L = 0.5 um (2.4 nA in all, a
+power-down deck of the comparator at ff_hot, schematic), and a
 regular-VT header sits above the LVT loads.
 
 2.7 False droop on the hold capacitors
 --------------------------------------
 
 With ngspice's default tolerances the floating 2 pF nodes drooped 1 to 2 mV
-at ff_hot, against 0.06 mV with tighter charge and relative tolerances. The
+at ff_hot, against 0.06 mV with tighter charge and relative tolerances (a
+droop deck of the sampler at ff_hot, schematic). The
 channel currents were about 1 pA, so the droop was numerical.
 
 3. Sequencer
@@ -141,7 +146,8 @@ never uses a wrong code.
 ---------------------------------------
 
 The synthesised sequencer (234 cells, about 2,660 transistors) costs about
-140 CPU seconds per simulated microsecond with KLU, and twice that without.
+140 CPU seconds per simulated microsecond with KLU, and twice that without
+(a gate-netlist deck at tt).
 An 8 us deck reached the 30-minute limit of a run. The current bench
 therefore skips the search with CAL_BYPASS and measures one conversion at
 mid-scale, with KLU on.
