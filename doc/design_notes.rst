@@ -228,3 +228,13 @@ EN against the 3 us limit, because its 10 uA slewed about 12 pF of plates.
 Its tail now carries 30 uA with a pair twice as wide, and the start-up at
 code 3 is 2.63 us (a copy of the startup bench at code 3, ss_cold). The
 startup bench itself stays at code 12.
+
+4.3 Latch kickback read as the crossing
+---------------------------------------
+
+The first whole CI run printed +12.3 % of gain error at tt while the integer
+codes were right. The StrongARM kicks the preamplifier output at every clock
+edge, and once, early in a 0.2 V ramp, the kick lifted it above zero, which
+the measurement took as the crossing (real-valued code 1.4 against 26). The
+measurement now takes the last rising crossing before the ramp stops, and a
+pytest case plants such a kick. The next CI run gave +0.36 % at tt.

@@ -14,22 +14,22 @@ xmt      tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=40   l=2    ad
 * Input pair and loads
 * ----------------------------------------------------------------------------
 xm1      d1     inp    tail   vss   sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ gm/Id 20, 0.8 V common mode
-xm2      d2     inn    tail   vss   sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+xm2      d2     inn    tail   vss   sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58  $ matches xm1
 xm3      d1     cmin   vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=22   l=1    ad=6.38  as=6.38  pd=44.58 ps=44.58 $ 22 uA, set by the CMFB
-xm4      d2     cmin   vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=22   l=1    ad=6.38  as=6.38  pd=44.58 ps=44.58
+xm4      d2     cmin   vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=22   l=1    ad=6.38  as=6.38  pd=44.58 ps=44.58  $ matches xm3
 
 * Bleeders pull the first stage low when the pair is starved. Without them
 * the integrator can wake with both outputs, and so the inputs, held at VSS.
 xm9      d1     ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 uA
-xm10     d2     ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xm10     d2     ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ matches xm9
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
 xm5      outp   d1     vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    ad=17.4  as=17.4  pd=120.6 ps=120.6 $ 60 uA, density of the loads
-xm6      outn   d2     vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    ad=17.4  as=17.4  pd=120.6 ps=120.6
+xm6      outn   d2     vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    ad=17.4  as=17.4  pd=120.6 ps=120.6  $ matches xm5
 xm7      outp   ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=60   l=2    ad=17.4  as=17.4  pd=120.6 ps=120.6 $ 60 uA, 0.3 V swing floor
-xm8      outn   ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=60   l=2    ad=17.4  as=17.4  pd=120.6 ps=120.6
+xm8      outn   ibias  vss    vss   sky130_fd_pr__nfet_01v8     w=60   l=2    ad=17.4  as=17.4  pd=120.6 ps=120.6  $ matches xm7
 
 * ----------------------------------------------------------------------------
 * Compensation
@@ -45,7 +45,7 @@ xcc2     z2     outn         sky130_fd_pr__cap_mim_m3_1  w=36 l=36
 * ----------------------------------------------------------------------------
 xpb      ibias  enb    vss    vss   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long against leakage
 xpu1     d1     en     vdda   vdda  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ keeps the output PMOS off
-xpu2     d2     en     vdda   vdda  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpu2     d2     en     vdda   vdda  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ matches xpu1
 
 * ----------------------------------------------------------------------------
 * Wire loads (estimated)
