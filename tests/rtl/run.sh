@@ -15,17 +15,18 @@ cell_models="${CELL_MODELS:-}"
 
 mkdir -p "$build"
 
-# Design sources
+# Design sources, with the model of the analog path in both
+model="$root/model/lt_model.sv"
 if [ -n "$gate_netlist" ]; then
     if [ -z "$cell_models" ]; then
         echo "GATE_NETLIST needs CELL_MODELS" >&2
         exit 2
     fi
     read -r -a models <<<"$cell_models"
-    sources=(-DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 "${models[@]}" "$gate_netlist")
+    sources=(-DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 "${models[@]}" "$gate_netlist" "$model")
     suffix="_gates"
 else
-    sources=("$root/rtl/lt_sequencer.sv")
+    sources=("$root/rtl/lt_sequencer.sv" "$model")
     suffix=""
 fi
 

@@ -22,8 +22,8 @@ module tb_async_enable;
 
     initial begin
         reset_all();
-        hidden_code = 13.5;
-        expected = expected_search(hidden_code, 129, 131);
+        set_die(13.5);
+        expected = expected_search(129, 131);
 
         foreach (stop_cycles[i]) begin
             keep = 1'b0;

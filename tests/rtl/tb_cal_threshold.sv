@@ -32,17 +32,12 @@ module tb_cal_threshold;
 
     // First latch edge, half a period into a calibration ramp
     always @(negedge rst_int) if (ana_en === 1'b1) begin
-        @(posedge latch_clock);
+        @(posedge analog.latch_clock);
         if (half_periods($realtime - ramp_start) != ((sel_mid === 1'b1) ? 0.5 : 1.0)) first_latch++;
     end
 
-    // Hidden value that puts the crossing of this code at this many periods
-    function automatic real hidden_for(input logic [4:0] code, input real periods);
-        return cal_counts * (35.3 + real'(code)) / periods - 35.3;
-    endfunction
-
     task automatic search_at(input logic [4:0] code, input real periods, input logic [4:0] result);
-        hidden_code = hidden_for(code, periods);
+        die_for_crossing(periods, code, VMID - VLO);
         calibration_ramps = 0;
         index = ramps;
         keep = 1'b0;

@@ -29,7 +29,7 @@ module tb_commit_edge;
 
     always @(negedge rst_int) if (sel_mid === 1'b1) begin
         calibration_ramps++;
-        calibration_crossing = crossing(cal_counts, trim, hidden_code) + CAL_START;
+        calibration_crossing = cal_periods(trim) + CAL_START;
         calibration_length = (calibration_crossing < 132.0) ? $rtoi(calibration_crossing) + 3 : 134;
         write_edge = $realtime - CAL_START * PERIOD + PERIOD * calibration_length;
     end
@@ -37,13 +37,15 @@ module tb_commit_edge;
     initial begin
         reset_all();
         keep = 1'b1;
-        codes[0] = expected_search(hidden_values[0], 129, 131);
-        codes[1] = expected_search(hidden_values[1], 129, 131);
+        foreach (codes[i]) begin
+            set_die(hidden_values[i]);
+            codes[i] = expected_search(129, 131);
+        end
         previous = 5'b01100;
 
         foreach (offsets[i]) begin
             // Cold wake-up, EN dropped near the end of the fifth step
-            hidden_code = hidden_values[i % 2];
+            set_die(hidden_values[i % 2]);
             keep = 1'b0;
             calibration_ramps = 0;
             @(negedge clk);

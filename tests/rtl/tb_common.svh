@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_common.svh   Shared testbench body, comparator and clock-gate models
+// tb_common.svh   Shared testbench body around the analog path model
 // ============================================================================
 
     // ------------------------------------------------------------------------
@@ -7,7 +7,6 @@
     // ------------------------------------------------------------------------
 
     localparam real PERIOD      = 31.25;
-    localparam real LATCH_DELAY = 3.0;
 
     // Calibration ramps start on the falling edge, conversions on the rising
     localparam real CAL_START   = 0.5;
@@ -84,60 +83,88 @@
     end
 
     // ------------------------------------------------------------------------
-    // Clock gate, as sky130_fd_sc_hd__dlclkp_1
+    // Analog path
     // ------------------------------------------------------------------------
 
-    logic gate_latched = 1'b0;
-    logic latch_clock;
+    localparam real VLO  = 0.1;
+    localparam real VMID = 0.6;
+    localparam real LSB  = 1.0 / 256.0;
 
-    always @(clk or lat_en) if (!clk) gate_latched = lat_en;
-    assign latch_clock = clk & gate_latched;
+    real  vin = VMID;
+    logic model_cmp;
 
-    // ------------------------------------------------------------------------
-    // Comparator model
-    // ------------------------------------------------------------------------
+    lt_model #(.PERIOD(PERIOD * 1.0e-9)) analog (
+        .clk, .ana_en, .rst_int, .trk, .sel_mid, .az, .swp, .lat_en, .trim,
+        .vin, .vmid(VMID), .vlo(VLO), .cmp(model_cmp)
+    );
 
-    // The ramp crosses after counts * (Cf + code) / (Cf + hidden) periods,
-    // with Cf = 35.3 units, so the search must find the die's hidden code.
-    real     hidden_code    = 13.5;
-    real     cal_counts     = 128.0;
-    real     vin_counts     = 128.0;
-    bit      scale_with_rc  = 1'b1;
-    bit      stale_in_zero  = 1'b0;
-    realtime ramp_start     = 0.0;
-    real     ramp_crossing  = 1.0e9;
-    logic    decision       = 1'b0;
-    int      evaluations    = 0;
+`include "model_design.svh"
 
-    function automatic real crossing(input real counts, input logic [4:0] code, input real hidden);
-        return counts * (35.3 + real'(code)) / (35.3 + hidden);
+    initial set_design_values();
+
+    // The die's RC at every code follows the bank, scaled so that code
+    // die_code (any real value) meets the target
+    real die_code = DESIGN_CODE;
+
+    task automatic set_die(input real code);
+        die_code = code;
+        for (int n = 0; n < 32; n++) analog.rc[n] = RC_TARGET * (BANK_FIXED + real'(n)) / (BANK_FIXED + code);
+    endtask
+
+    // Crossing of a ramp in periods from its release edge. The design
+    // values hold no droop, so the held level is the same at every edge.
+    function automatic real ramp_periods(input real held, input logic [4:0] code);
+        return analog.crossing_time(held, code) / (PERIOD * 1.0e-9);
     endfunction
 
-    always @(negedge rst_int) begin
-        ramp_start = $realtime;
-        if (sel_mid) ramp_crossing = crossing(cal_counts, trim, hidden_code);
-        else if (scale_with_rc) ramp_crossing = crossing(vin_counts, trim, hidden_code);
-        else ramp_crossing = vin_counts;
-    end
+    function automatic real cal_periods(input logic [4:0] code);
+        return ramp_periods(VMID - VLO, code);
+    endfunction
 
-    // A latch decision reads crossed once the ramp has run longer than the
-    // crossing. Elapsed time is rounded to half periods against gate delays.
-    real latch_elapsed;
+    // Held level whose conversion crosses at this many periods. Before the
+    // ramp's intercept that is a level at or below VLO, which reads crossed
+    // from the release, and past the ramp's reach it is one that never does.
+    function automatic real held_for(input real periods, input logic [4:0] code);
+        return analog.ramp_difference(periods * PERIOD * 1.0e-9, code) / analog.coupling_ratio - analog.comp_offset;
+    endfunction
+
+    // Whether the ramp at this code gets this far before it is clipped
+    function automatic bit reachable(input real periods, input logic [4:0] code);
+        return periods * PERIOD * 1.0e-9 < analog.ramp_time(analog.output_reach(), code);
+    endfunction
+
+    // Sets the die so that a ramp at this code and held level crosses at this
+    // many periods from its release
+    task automatic die_for_crossing(input real periods, input logic [4:0] code, input real held);
+        real ratio;
+        ratio = -$ln(1.0 - analog.trip_level(held) / analog.final_level());
+        set_die(RC_TARGET * (BANK_FIXED + real'(code)) * (1.0 + analog.ota_gain) * ratio /
+                (periods * PERIOD * 1.0e-9 - analog.ramp_delay) - BANK_FIXED);
+    endtask
+
+    // With place_crossing set, VIN is driven while the sampler tracks so
+    // that the conversion at the code in use crosses at placed_periods.
+    bit  place_crossing = 1'b0;
+    real placed_periods = 128.0;
+
+    always @(negedge clk) if (place_crossing && trk === 1'b1) vin = VLO + held_for(placed_periods, trim);
+
+    // Stale decision: the SR latch is set through every auto-zero, and the
+    // comparator output reads crossed while az is high
+    bit stale_in_zero = 1'b0;
+
+    always @(negedge az) if (stale_in_zero) analog.latch_q = 1'b1;
+
+    assign cmp = model_cmp | (stale_in_zero & az);
+
+    // Ramp start and latch edges, rounded to half periods against gate delays
+    realtime ramp_start = 0.0;
+
+    always @(negedge rst_int) ramp_start = $realtime;
 
     function automatic real half_periods(input realtime span);
         return real'($rtoi(2.0 * span / PERIOD + 0.5)) / 2.0;
     endfunction
-
-    always @(posedge latch_clock) begin
-        latch_elapsed = half_periods($realtime - ramp_start);
-        evaluations++;
-        decision <= #(LATCH_DELAY) (latch_elapsed > ramp_crossing);
-    end
-
-    // Auto-zero that resolves as crossed, held by the SR latch until E1
-    always @(negedge az) if (stale_in_zero) decision = 1'b1;
-
-    assign cmp = decision | (stale_in_zero & az);
 
     // ------------------------------------------------------------------------
     // Expected results
@@ -152,11 +179,11 @@
     // codes below CAL_LOW_CODES keep one count more than the threshold.
     localparam int CAL_LOW_CODES = 8;
 
-    function automatic logic [4:0] expected_search(input real hidden, input int threshold, input int timeout);
+    function automatic logic [4:0] expected_search(input int threshold, input int timeout);
         logic [4:0] result = 5'b00000;
         for (int k = 4; k >= 0; k--) begin
             logic [4:0] candidate = result | (5'b00001 << k);
-            real counts = crossing(cal_counts, candidate, hidden) + CAL_START;
+            real counts = cal_periods(candidate) + CAL_START;
             int  limit = (candidate < CAL_LOW_CODES) ? threshold + 1 : threshold;
             if (counts < real'(timeout + 1) && floor_code(counts) <= limit) result = candidate;
         end

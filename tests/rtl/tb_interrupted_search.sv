@@ -24,16 +24,16 @@ module tb_interrupted_search;
         keep = 1'b1;
 
         // A complete search leaves a valid stored code
-        hidden_code = 13.5;
-        first_code = expected_search(hidden_code, 129, 131);
+        set_die(13.5);
+        first_code = expected_search(129, 131);
         wake_up(3000, waited);
         check(trim === first_code, "first search stored");
         power_down();
 
         foreach (interrupt_cycles[i]) begin
             // A cold wake-up (KEEP low) that EN interrupts
-            hidden_code = 28.0;
-            second_code = expected_search(hidden_code, 129, 131);
+            set_die(28.0);
+            second_code = expected_search(129, 131);
             keep = 1'b0;
             @(negedge clk);
             en = 1'b1;
@@ -58,7 +58,7 @@ module tb_interrupted_search;
             power_down();
 
             // Restore the first code for the next round
-            hidden_code = 13.5;
+            set_die(13.5);
             keep = 1'b0;
             wake_up(3000, waited);
             check(trim === first_code, "first code stored again");

@@ -31,28 +31,28 @@ module tb_keep;
 
     initial begin
         reset_all();
-        hidden_code = 13.5;
-        expected = expected_search(hidden_code, 129, 131);
+        set_die(13.5);
+        expected = expected_search(129, 131);
 
         // First wake-up has no valid code
         keep = 1'b1;
         wake_and_check(1'b1, "first wake-up with keep");
 
         // Warm wake-up to a full-scale code
-        scale_with_rc = 1'b0;
-        vin_counts = 255.5;
+        place_crossing = 1'b1;
+        placed_periods = 255.5;
         wake_up(3000, waited);
         $display("warm wake-up: full-scale code %0d after %0d cycles of synchronised EN", dout, waited - 2);
         check(dout === 8'd255, "full-scale code");
         check(waited - 2 <= WARM_LIMIT, $sformatf("warm wake-up took %0d cycles", waited - 2));
         power_down();
 
-        vin_counts = 1.0e6;
+        placed_periods = 1.0e6;
         wake_up(3000, waited);
         check(dout === 8'd255 && waited - 2 <= WARM_LIMIT,
               $sformatf("warm wake-up to the timeout: code %0d after %0d cycles", dout, waited - 2));
         power_down();
-        vin_counts = 100.5;
+        placed_periods = 100.5;
 
         // KEEP low calibrates, and the flag is valid again afterwards
         keep = 1'b0;
@@ -91,9 +91,9 @@ module tb_keep;
         wake_and_check(1'b0, "warm after recal released");
 
         // A new die value is found only by a cold wake-up
-        hidden_code = 24.0;
+        set_die(24.0);
         wake_and_check(1'b0, "warm keeps the old code");
-        expected = expected_search(hidden_code, 129, 131);
+        expected = expected_search(129, 131);
         keep = 1'b0;
         wake_and_check(1'b1, "keep low finds the new code");
 

@@ -42,7 +42,7 @@ module tb_reset;
         check(powered_down(), "power-down values with EN low after reset");
 
         // A whole cold wake-up with no unknown output
-        hidden_code = 13.5;
+        set_die(13.5);
         wake_up(3000, waited);
         check(valid === 1'b1, "valid after the first code");
 

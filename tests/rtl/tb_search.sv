@@ -24,13 +24,13 @@ module tb_search;
         reset_all();
 
         foreach (hidden_values[h]) begin
-            hidden_code = hidden_values[h];
-            vin_counts  = 128.0;
-            expected    = expected_search(hidden_code, 129, 131);
+            set_die(hidden_values[h]);
+            vin         = VMID;
+            expected    = expected_search(129, 131);
             first       = ramps;
 
             wake_up(3000, waited);
-            $display("hidden %5.1f: code %0d, first valid code after %0d cycles", hidden_code, expected, waited);
+            $display("hidden %5.1f: code %0d, first valid code after %0d cycles", die_code, expected, waited);
             check(waited <= LIMIT_CYCLES, $sformatf("cold wake-up took %0d cycles", waited));
             check(ramps - first == 6, $sformatf("%0d ramps before the first code, expected 6", ramps - first));
 
@@ -50,17 +50,15 @@ module tb_search;
             check(ramp_trim[first + 5] === expected,
                   $sformatf("conversion trim %05b, expected %05b", ramp_trim[first + 5], expected));
             check(trim === expected, "trim must show the stored code");
-            check(dout === 8'(expected_code(crossing(vin_counts, expected, hidden_code), 255)),
-                  $sformatf("dout %0d, expected %0d", dout,
-                            expected_code(crossing(vin_counts, expected, hidden_code), 255)));
+            check(dout === 8'(expected_code(ramp_periods(vin - VLO, expected), 255)),
+                  $sformatf("dout %0d, expected %0d", dout, expected_code(ramp_periods(vin - VLO, expected), 255)));
             check(valid === 1'b1, "valid after the first code");
 
             // Conversions repeat while EN is high
-            vin_counts = 60.25;
+            vin = VLO + 60.25 * LSB;
             wait_done(300, waited);
-            check(dout === 8'(expected_code(crossing(vin_counts, expected, hidden_code), 255)),
-                  $sformatf("second dout %0d, expected %0d", dout,
-                            expected_code(crossing(vin_counts, expected, hidden_code), 255)));
+            check(dout === 8'(expected_code(ramp_periods(vin - VLO, expected), 255)),
+                  $sformatf("second dout %0d, expected %0d", dout, expected_code(ramp_periods(vin - VLO, expected), 255)));
             check(ramps - first == 7, "one more ramp per conversion");
 
             power_down();

@@ -27,8 +27,8 @@ module tb_stale_decision;
         // Decision held high through every auto-zero, during the search too
         stale_in_zero = 1'b1;
         foreach (hidden_values[h]) begin
-            hidden_code = hidden_values[h];
-            expected = expected_search(hidden_code, 129, 131);
+            set_die(hidden_values[h]);
+            expected = expected_search(129, 131);
             index = ramps;
             high_at_start = 0;
             wake_up(3000, waited);
@@ -41,22 +41,23 @@ module tb_stale_decision;
         // Conversions each start with the previous ramp's decision still high
         stale_in_zero = 1'b0;
         keep = 1'b1;
-        scale_with_rc = 1'b0;
-        vin_counts = 40.5;
+        place_crossing = 1'b1;
+        placed_periods = 40.5;
         wake_up(500, waited);
         foreach (stale_crossings[i]) begin
-            vin_counts = stale_crossings[i];
+            placed_periods = stale_crossings[i];
             index = ramps;
             high_at_start = 0;
             wait_done(300, waited);
             check(high_at_start == 1, "previous decision must still be high at the ramp start");
-            check(dout === 8'($rtoi(vin_counts)), $sformatf("stale high gave %0d, expected %0d", dout, $rtoi(vin_counts)));
-            check(ramp_length[index] == $rtoi(vin_counts) + 3, $sformatf("ramp of %0d cycles", ramp_length[index]));
+            check(dout === 8'($rtoi(placed_periods)),
+                  $sformatf("stale high gave %0d, expected %0d", dout, $rtoi(placed_periods)));
+            check(ramp_length[index] == $rtoi(placed_periods) + 3, $sformatf("ramp of %0d cycles", ramp_length[index]));
         end
 
         // A crossing at E1 after a stale high is a level with no edge on cmp
         repeat (2) begin
-            vin_counts = 0.5;
+            placed_periods = 0.5;
             low_in_ramp = 0;
             index = ramps;
             wait_done(300, waited);
@@ -67,11 +68,11 @@ module tb_stale_decision;
 
         // Stale high through auto-zero ahead of a crossing at E1
         stale_in_zero = 1'b1;
-        vin_counts = 0.0;
+        placed_periods = 0.0;
         index = ramps;
         wait_done(300, waited);
         check(dout === 8'd0, "crossing at E1 after a stale auto-zero gives 0");
-        vin_counts = 17.5;
+        placed_periods = 17.5;
         index = ramps;
         wait_done(300, waited);
         check(dout === 8'd17, $sformatf("stale auto-zero then crossing 17.5 gave %0d", dout));
