@@ -5,10 +5,9 @@
 """Runs the sequencer RTL around model/lt_model.sv with one corner's
 parameter file and returns the model's figures.
 
-Three runs share one image: a cold wake-up with its search, the gain points
-and an input ramp of 16 steps a code, a CAL_BYPASS wake-up with one
-conversion at mid-scale, and the landing window, where every RC is scaled by
-a common factor and each cold wake-up is followed by the two gain points.
+The landing window scales every RC by a common factor, so that the search
+lands up to two codes either side of its own code, and takes the extremes of
+the gain error after trim over that sweep.
 """
 
 import math
@@ -42,10 +41,10 @@ WINDOW_FIRST = 0.96
 WINDOW_STEP = 0.0005
 WINDOW_POINTS = 161
 
-# Offset row's 3-sigma figure: offset bench, 30 mismatch samples at tt, from
-# the CI run with the extracted core on commit 9f88028 (key parameters of the
-# README). The single-point calibration turns input offset into gain error
-# at 0.2 % per mV, so the window edges widen by this much each way.
+# Offset row's 3-sigma figure in the key parameters table: offset bench, 30
+# mismatch samples at tt, CI run of commit 9f88028 with the extracted core.
+# The single-point calibration turns input offset into gain error at 0.2 %
+# per mV, so the window edges widen by this much each way.
 OFFSET_3SIGMA_LSB = 0.62
 GAIN_PER_MV_PCT = 0.2
 OFFSET_TERM_PCT = OFFSET_3SIGMA_LSB * LSB_MV * GAIN_PER_MV_PCT
