@@ -8,7 +8,9 @@ module tb_convert;
 
 `include "tb_common.svh"
 
-    // Crossing in periods, and the code and ramp length that each must give
+    // Crossing in periods, and the code and ramp length that each must give.
+    // A crossing exactly on a latch edge is a tie in the model, so the one
+    // just after E1 sits 0.02 periods past it.
     real crossings    [12] = '{0.0, 0.5, 1.02, 1.5, 2.5, 127.5, 128.5, 200.5, 254.5, 255.5, 256.5, 1.0e6};
     int  codes        [12] = '{0,   0,   1,   1,   2,   127,   128,   200,   254,   255,   255,   255};
     int  lengths      [12] = '{3,   3,   4,   4,   5,   130,   131,   203,   257,   258,   258,   258};
@@ -41,17 +43,17 @@ module tb_convert;
             end
             index = ramps;
             wait_done(500, waited);
-            check(dout === 8'(codes[i]), $sformatf("crossing %0.1f gave %0d, expected %0d", crossings[i], dout, codes[i]));
+            check(dout === 8'(codes[i]), $sformatf("crossing %0.2f gave %0d, expected %0d", crossings[i], dout, codes[i]));
             check(ramp_length[index] == lengths[i],
-                  $sformatf("crossing %0.1f ramp of %0d cycles, expected %0d", crossings[i], ramp_length[index], lengths[i]));
+                  $sformatf("crossing %0.2f ramp of %0d cycles, expected %0d", crossings[i], ramp_length[index], lengths[i]));
             check(ramp_trim[index] === calibrated, "conversion with the stored code");
             check(valid === 1'b1, "valid stays high between conversions");
         end
         power_down();
 
-        // Bypass: nominal code, longer timeout, stored code untouched. The
-        // crossings lie past the ramp's reach at the design RC, so a slower
-        // die places them at mid-scale.
+        // Bypass: nominal code, longer timeout, stored code untouched. Most
+        // of these crossings lie beyond the ramp's reach at the design RC,
+        // so a slower die places each of them at mid-scale.
         cal_bypass = 1'b1;
         place_crossing = 1'b0;
         vin = VMID;
