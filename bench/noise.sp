@@ -209,6 +209,12 @@ set rt_density = "$&figure"
 * ----------------------------------------------------------------------------
 * Coupling to the preamplifier inputs
 * ----------------------------------------------------------------------------
+* The loop-break parts would stall the transient at ss_cold, so they are
+* made a plain short and a small capacitor first.
+alter lqm = 1e-12
+alter lqp = 1e-12
+alter cqm = 1e-15
+alter cqp = 1e-15
 tran 0.5n 300n
 let xk = v(xk.xcore.xp) - v(xk.xcore.xn)
 meas tran xk_before find xk at=140n
