@@ -97,7 +97,7 @@ set num_threads=1
 save v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s)
 + v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(xtop.xcmp.op) v(xtop.xcmp.om) v(halt)
++ v(xtop.xcmp.op) v(xtop.xcmp.om) v(xtop.op) v(xtop.on) v(halt)
 stop when v(halt) > 0.5
 run
 let half = 0.5*v(en)[length(v(en))-1]
@@ -107,5 +107,6 @@ let preamp = v(xtop.xcmp.op) - v(xtop.xcmp.om)
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s) code trimcode preamp
++ v(xtop.op) v(xtop.on)
 .endc
 .end

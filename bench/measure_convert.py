@@ -29,7 +29,8 @@ WAKES = 3
 RAIL_MARGIN = 0.2
 CONTROL_LINES = ("v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)", "v(cal_bypass)")
 COLUMNS = ("time", "v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)",
-           "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp")
+           "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp",
+           "v(xtop.op)", "v(xtop.on)")
 
 
 class RecordError(Exception):

@@ -11,7 +11,8 @@ PERIOD = 31.25e-9
 HIGH = 1.8
 EDGE = 0.5e-9
 COLUMNS = ("time", "v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)",
-           "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp")
+           "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp",
+           "v(xtop.op)", "v(xtop.on)")
 
 
 class Signal:
@@ -74,7 +75,8 @@ def build(conversions, wake_valid=34.5e-6, bypass_wake=(63e-6, 64e-6),
     code.step(warm_valid - PERIOD, float(warm_code))
     valid.step(warm_valid, HIGH)
 
-    signals = (en, valid, done, rst, trk, bypass, vin, code, trim, preamp)
+    outp, outn = Signal(0.8), Signal(0.8)
+    signals = (en, valid, done, rst, trk, bypass, vin, code, trim, preamp, outp, outn)
     times = sorted({t for s in signals for t, _ in s.points if t <= end} | {end})
     rows = [[t] + [s.at(t) for s in signals] for t in times]
     return rows
