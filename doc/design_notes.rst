@@ -629,3 +629,86 @@ highest (+1.145 %) lies 0.19 % above the first, as an offset of about 1 mV
 at the converter input would put it. Six samples can't give a tail
 probability, so the figure that the datasheet quotes for mismatch is the
 window with the offset term, not the normal estimate.
+
+11. Sequencer flow
+==================
+
+``make flow`` and the flow bench run the sequencer through the kit's stock
+OpenROAD flow scripts on sky130hd, from the RTL (read by Yosys's built-in
+slang front end) to a routed layout in build/flow. The core is placed at
+30 % utilisation, which gives a die of 102.8 x 102.8 um, and the routed
+block holds 271 cells besides taps and fill, 56 of them registers.
+
+The flow repairs and times two corners at once. Their Liberty views are the
+kit's nearest to the supply range of 1.62 to 1.98 V and the temperature
+range of -40 to 85 C, as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty view
+     - Reason
+   * - slow
+     - ss_n40C_1v60
+     - nearest ss supply below 1.62 V, and slower than the kit's only hot
+       ss view at that supply (100 C)
+   * - fast
+     - ff_n40C_1v95
+     - nearest ff supply to 1.98 V, and the kit's other ff view at that
+       supply is at 100 C
+
+The SDC sets derates of 0.95 early and 1.05 late on cells and nets, a
+clock uncertainty of 0.25 ns for setup and 0.05 ns for hold, and an output
+delay of a quarter period (7.81 ns) into 50 fF. Repair after the clock tree
+runs in a post-CTS script, which reads the SDC again against the propagated
+clock and repairs with a hold margin of 0.1 ns.
+
+EN, RST_N and RECAL act only as asynchronous resets, and CAL_BYPASS and KEEP
+are read only as the phase machine leaves IDLE, after the EN synchroniser.
+CMP can change at any point of the period, because a StrongARM decision on
+a small difference has no bounded delay. None of the six inputs has an
+input delay. Each has a maximum delay of 5 ns from its pin, without clock
+latency, and no hold or removal check. OpenSTA's check_setup therefore
+lists the six inputs without an input delay, and the D pin of cmp_sample as
+an endpoint without a clocked path.
+
+The figures of the routed layout are given in the table below (``signoff
+sim signoff/lumtick.toml flow --corner tt``). The worst setup slack at both
+corners is on the 5 ns bound of the reset path into the asynchronous set of
+phase[0], and register and port paths have 4.485 ns at slow. The worst hold
+slack is on the EN synchroniser (en_meta to en_synced) at fast. The run
+found no routing DRC, antenna or unrouted net, and the figures were equal
+in two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst setup slack
+     - Worst hold slack
+   * - slow
+     - 2.696 ns
+     - 0.653 ns
+   * - fast
+     - 4.361 ns
+     - 0.159 ns
+
+One run takes 145 s of user and 15 s of system CPU time (2.7 CPU minutes),
+of which pin access in global routing takes about 40 s and detailed routing
+about 50 s.
+
+Some checks were run by hand on the same layout and are not part of the
+bench. Timed with the hot views, the worst setup slack is 3.234 ns
+(ss_100C_1v60) and the worst hold slack 0.172 ns (ff_100C_1v95). The flow's
+KLayout DRC (``make drc`` of the flow scripts) found no error, npc.2
+included, so the tie cell gets no placement padding.
+
+11.1 Delay cells as port buffers
+--------------------------------
+
+In the first run the resizer buffered every port except CLK with
+clkdlybuf4s15_1, a delay cell, which put 1.09 ns on the rst_int output at
+slow. The worst setup
+slack was 2.385 ns and the worst hold slack 0.157 ns. The ports are now
+buffered with buf_2, which gives the figures above.

@@ -50,7 +50,7 @@ The table below gives each row of the specification, and the project's own rows,
 | Largest bank step, 30 MIM mismatch samples (project stretch row) | at most 2 % at 3 sigma | 1.989 % | tt | extracted core | met, see below |
 | Trim span of the drawn core alone (core configuration) | at least 30 % | 30.58 % | ff_hot | extracted core | met, with zero DRC errors and an LVS match |
 | INL, DNL and agreement on the model | 1 LSB, 0.5 LSB, 1 LSB | not measured | | | open, the model is not built yet |
-| Sequencer flow slack and violations | at least 0 ns, 0 | not measured | | | open, the flow is not built yet |
+| Sequencer flow: worst setup and hold slack at the slow and fast corners with a 5 % derate, routing, antenna and open-net violations | at least 0 ns, at least 0 ns, 0 | 2.696 ns, 0.159 ns, 0 | slow (setup), fast (hold) | routed layout | met |
 
 The trim landed at code 13 at tt, 3 at ss_cold and 26 at ff_hot. The offset row comes from the offset bench alone, with a bench ramp in place of the integrator, so the decision noise is not in it. ngspice devices are silent in transient, and the noise estimate from .noise is not made yet.
 
@@ -107,14 +107,15 @@ The design is kept in the following folders.
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | bench/ | ngspice testbenches named for what they measure, the measurement script of the convert bench, and shared bench sources |
 | synth/ | the Yosys script and the netlister that turn the sequencer into a SPICE netlist of kit cells |
+| flow/ | the OpenROAD flow settings, SDC and run script of the sequencer, and the parser of the flow's reports |
 | tests/ | Icarus testbenches of the sequencer, pytest cases, and their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| mk/ | make fragments for the sequencer, the layout, and the crossed-corner and mismatch sweeps |
+| mk/ | make fragments for the sequencer, its flow, the layout, and the crossed-corner and mismatch sweeps |
 | doc/ | design review table, design notes and the layout plot |
 
 ## 5 Build and test
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, Python 3 with NumPy and pytest, and the sky130A kit under `$PDK_ROOT`. All of them except `signoff`, the EDA tools and the kit are installed by `.ci/run`.
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, Python 3 with NumPy and pytest, and the sky130A kit under `$PDK_ROOT`. All of them except `signoff`, the EDA tools and the kit are installed by `.ci/run`.
 
 | Command | What it does |
 |---|---|
@@ -123,6 +124,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 | `make test` | the Icarus tests of the sequencer and the pytest cases, then `signoff run`, whole, on signoff/lumtick.toml and signoff/lumtick_core.toml |
 | `make crossings` | the short benches at the crossed corners of bench/crossings.toml, outside CI |
 | `make mismatch` | the convert bench at tt over six mismatch samples, with each sample's gain after trim, outside CI |
+| `make flow` | the stock OpenROAD flow of the sequencer into build/flow, printing its slack and violations |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
