@@ -700,9 +700,12 @@ about 50 s.
 
 Some checks were run by hand on the same layout and are not part of the
 bench. Timed with the hot views, the worst setup slack is 3.234 ns
-(ss_100C_1v60) and the worst hold slack 0.172 ns (ff_100C_1v95). The flow's
-KLayout DRC (``make drc`` of the flow scripts) found no error, npc.2
-included, so the tie cell gets no placement padding.
+(ss_100C_1v60) and the worst hold slack 0.172 ns (ff_100C_1v95). The kit's
+KLayout deck (sky130A_mr.drc with its front-end, back-end and off-grid rules,
+on one thread) found no error in the final GDS, npc.2 included, so the tie
+cell gets no placement padding. Note that the flow's own KLayout deck
+(``make drc`` of the flow scripts) has its front-end rules, npc.2 among
+them, switched off.
 
 11.1 Delay cells as port buffers
 --------------------------------
