@@ -678,8 +678,8 @@ sim signoff/lumtick.toml flow --corner tt``). The worst setup slack at both
 corners is on the 5 ns bound of the reset path into the asynchronous set of
 phase[0], and register and port paths have 4.485 ns at slow. The worst hold
 slack is on the EN synchroniser (en_meta to en_synced) at fast. The run
-found no routing DRC, antenna or unrouted net, and the figures were equal
-in two runs.
+found no routing DRC, antenna or unrouted net. Two bench runs and one
+``make flow`` in a fresh clone gave equal figures.
 
 .. list-table::
    :header-rows: 1
@@ -694,9 +694,9 @@ in two runs.
      - 4.361 ns
      - 0.159 ns
 
-One run takes 145 s of user and 15 s of system CPU time (2.7 CPU minutes),
-of which pin access in global routing takes about 40 s and detailed routing
-about 50 s.
+One run took 145 to 157 s of user and about 15 s of system CPU time (2.7 to
+2.9 CPU minutes). Pin access in global routing takes about 40 s of it and
+detailed routing about 50 s.
 
 Some checks were run by hand on the same layout and are not part of the
 bench. Timed with the hot views, the worst setup slack is 3.234 ns
@@ -712,6 +712,5 @@ them, switched off.
 
 In the first run the resizer buffered every port except CLK with
 clkdlybuf4s15_1, a delay cell, which put 1.09 ns on the rst_int output at
-slow. The worst setup
-slack was 2.385 ns and the worst hold slack 0.157 ns. The ports are now
-buffered with buf_2, which gives the figures above.
+slow. The worst setup slack was 2.385 ns and the worst hold slack 0.157 ns.
+The ports are now buffered with buf_2, which gives the figures above.
