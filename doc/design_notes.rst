@@ -714,3 +714,76 @@ In the first run the resizer buffered every port except CLK with
 clkdlybuf4s15_1, a delay cell, which put 1.09 ns on the rst_int output at
 slow. The worst setup slack was 2.385 ns and the worst hold slack 0.157 ns.
 The ports are now buffered with buf_2, which gives the figures above.
+
+12. Decision noise over its budget
+==================================
+
+The plan budgets about 0.15 mV rms of noise at the decision, from the hold
+and auto-zero kT/C and the input resistors over the ramp. The noise bench
+takes each term from a .noise run of its block at the state in which it is
+sampled, refers it to the held input difference, and adds the terms as
+independent. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the figures are estimates. The bench also checks
+that one input-resistor segment shows 4kTR in .noise, and it does (ratio
+1.00 at every corner).
+
+The terms are given in the table below, in uV rms at the converter input
+(``signoff sim signoff/lumtick.toml noise`` at each corner, schematic
+sampler and comparator, schematic integrator core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Hold kT/C (2 x 2 pF, 10 kOhm source)
+     - 65
+     - 52
+     - 75
+   * - Auto-zero sample of the preamplifier inputs, to 100 GHz
+     - 1578
+     - 1176
+     - 1878
+   * - The same, to 1 GHz
+     - 869
+     - 538
+     - 1068
+   * - Preamplifier while comparing
+     - 501
+     - 491
+     - 621
+   * - Integrator (resistors and OTA) over 128 periods
+     - 207
+     - 196
+     - 234
+   * - Sum of squares, full band
+     - 1670
+     - 1291
+     - 1993
+
+The budget missed the auto-zero term. In auto-zero each preamplifier half
+is a diode-connected input device, so its inputs carry the device's own
+noise over the loop's bandwidth on top of kT/C, and the noise is frozen
+when the switches open. The coupling network then passes only 0.25 of the
+held difference to those inputs (Cc against Cc + Cr + the gates), so a
+noise voltage there is four times larger at the converter input. Above
+1 GHz the plates' series resistance and the bench's reference sources
+still add to the node, and the part below 1 GHz is given as the lower
+bound of the term.
+
+At 0.2 % of gain per mV at the converter input, the full-band figure is a
+random gain term of 0.26 to 0.40 % rms in the calibration (0.8 to 1.2 % at
+3 sigma), against the budget's 0.1 % at 3 sigma. A single conversion sees
+0.33 to 0.51 LSB rms. The calibration threshold is then blurred by that
+term, so a part whose crossing lies near the threshold can land one code
+either way, and the landing window grows by the noise term at each edge.
+
+The comparator was not changed in this release. Scaling Cc and Cr by four
+lowers the term by about half, because the auto-zero noise falls with the
+square root of the inputs' capacitance while the coupling loss improves.
+Limiting the auto-zero loop's bandwidth alone leaves the kT/C of the
+inputs through the switches, about 650 uV at the converter input. The fix
+is a comparator with larger coupling capacitors and less attenuation of
+the held difference, and it stands as an open item in signoff/pending.
