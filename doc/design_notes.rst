@@ -729,7 +729,7 @@ that one input-resistor segment shows 4kTR in .noise, and it does (ratio
 
 The terms are given in the table below, in uV rms at the converter input
 (``signoff sim signoff/lumtick.toml noise`` at each corner, schematic
-sampler and comparator, schematic integrator core).
+sampler and comparator, extracted integrator core).
 
 .. list-table::
    :header-rows: 1
