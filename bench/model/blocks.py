@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+# ============================================================================
+# blocks.py   Block runs of the model bench and their parameters
+# ============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK_DIR = ROOT / "bench" / "model"
+
+sys.path.insert(0, str(ROOT / "bench"))
+import measure_convert  # noqa: E402
+
+# Longest first, so the short decks share the second slot
+DECKS = ("midscale", "comparator_path", "rc_gain", "ramp_start")
+PARALLEL = 2
+
+PERIOD = 31.25e-9
+LSB_VOLTS = 1.0 / 256
+CODES = 32
+HOLDS = (0.1, 0.9, 0.5)
+LOGIC_THRESHOLD = 0.8
+CODE_READ_DELAY = 5e-9
+
+PARAMETER_FILE = "parameters.txt"
+MIDSCALE_FILE = "midscale.txt"
+
+FIGURES = {
+    "rc_gain": tuple(f"rc_code{code}" for code in range(CODES))
+    + ("rc_network_code12", "ota_gain", "vcm_out", "ota_out_max", "ota_out_min"),
+    "ramp_start": ("ramp_slope", "reset_level", "ramp_cm", "vref_diff", "ramp_delay"),
+    "comparator_path": tuple(f"trip_run{run}" for run in range(len(HOLDS)))
+    + tuple(f"decision_run{run}" for run in range(len(HOLDS)))
+    + tuple(f"held_run{run}" for run in range(len(HOLDS)))
+    + ("comp_delay", "comp_delay_half", "held_difference", "swapped_fraction",
+       "droop_swapped", "droop"),
+    "midscale": (),
+}
+
+RECORD_COLUMNS = ("time", "v(en)", "v(done)", "v(rst_int)", "v(trk)", "v(az)", "v(swp)",
+                  "code", "preamp", "ramp")
+
+# Any of these in a log voids the run. ngspice keeps going after most of
+# them and still exits with 0.
+FAILURE = re.compile(r"error|fail|abort|too small|singular|no such|could not|cannot|"
+                     r"not found|unknown|warning", re.IGNORECASE)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+SUBSTITUTED = re.compile(r"\$(SIGNOFF_HEADER|SIGNOFF_NETLIST|PDK_ROOT|ROOT)\b")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class BlockError(Exception):
+    pass
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def paths(environ):
+    found = {"ROOT": str(ROOT)}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        value = environ.get(name)
+        if not value:
+            raise BlockError(f"{name} is not set")
+        if name != "PDK_ROOT" and not Path(value).is_file():
+            raise BlockError(f"{name} names no file ({value})")
+        found[name] = value
+    return found
+
+
+def expand(text, names):
+    return SUBSTITUTED.sub(lambda match: names[match.group(1)], text)
+
+
+def stage(name, folder, names):
+    """Writes the deck with its paths filled in. An included project file
+    that names $ROOT itself (the d_cosim image path) gets a filled-in copy
+    beside the deck, because ngspice leaves such names as they are."""
+    text = expand((DECK_DIR / f"{name}.sp").read_text(), names)
+
+    def local_copy(match):
+        path = Path(match.group(1))
+        if not path.is_file():
+            raise BlockError(f"{name}.sp includes a missing file {path}")
+        if ROOT in path.parents and "$ROOT" in path.read_text():
+            copy = folder / path.name
+            copy.write_text(expand(path.read_text(), names))
+            return f".include {copy}"
+        return match.group(0)
+
+    text = INCLUDE.sub(local_copy, text)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def simulate(names, folder, environ):
+    """Runs the decks with ngspice, at most PARALLEL at a time, and returns
+    the CPU seconds of each. The first failure stops the others."""
+    pending = list(names)
+    running = {}
+    cpu = {}
+    failure = None
+    while (pending and failure is None) or running:
+        while pending and failure is None and len(running) < PARALLEL:
+            name = pending.pop(0)
+            deck = stage(name, folder, paths(environ))
+            log = open(folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environ,
+                                       stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+            running[process.pid] = (name, process, log)
+
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, process, log = running.pop(pid)
+        log.close()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu[name] = usage.ru_utime + usage.ru_stime
+        if process.returncode != 0 and failure is None:
+            failure = f"ngspice exited with {process.returncode} on {name}.sp, see {folder / (name + '.log')}"
+            for _, other, _ in running.values():
+                other.kill()
+
+    if failure:
+        raise BlockError(failure)
+    return cpu
+
+
+def figures(name, folder):
+    """The figures that a deck echoes, each exactly once and finite."""
+    log = folder / f"{name}.log"
+    found = {}
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        if FAILURE.search(line) and not FIGURE.match(line):
+            raise BlockError(f"{log}:{number}: {line.strip()}")
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in FIGURES[name]:
+            continue
+        key, text = match.groups()
+        if key in found:
+            raise BlockError(f"{log}: {key} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise BlockError(f"{log}:{number}: {key} is not a number ({text})") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{log}:{number}: {key} is not finite ({text})")
+        found[key] = value
+    missing = [key for key in FIGURES[name] if key not in found]
+    if missing:
+        raise BlockError(f"{log}: no figure for {', '.join(missing)}")
+    return found
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+def coupling(comparator):
+    """Coupling ratio from the trips at 0.1 and 0.9 V, and the offset that
+    puts the line through the mid-scale trip, which the agreement row reads.
+    Each held difference is taken where its decision fell, after the droop
+    since the hold edge, so the offset leaves the droop to its own
+    parameter. The bow is the mid-scale trip less the line through the
+    other two, as a held difference. The model carries no such term."""
+    holds = [hold + comparator["droop"] * comparator[f"decision_run{run}"]
+             for run, hold in enumerate(HOLDS)]
+    trips = [comparator[f"trip_run{run}"] for run in range(len(HOLDS))]
+    ratio = (trips[1] - trips[0]) / (holds[1] - holds[0])
+    offset = trips[2] / ratio - holds[2]
+    bow = (trips[2] - trips[0]) / ratio - (holds[2] - holds[0])
+    return ratio, offset, bow
+
+
+def parameters(corner, rc_gain, ramp, comparator):
+    """The AC reading of RC misses about 0.1 % of the transient ramp's slope,
+    evenly over the codes (codes 0, 12 and 31 at tt), so every code is
+    scaled by the one factor that gives the ramp's slope at code 12."""
+    ratio, offset, bow = coupling(comparator)
+    scale = ramp["vref_diff"] / (ramp["ramp_slope"] * rc_gain["rc_code12"])
+    result = {"corner": corner, "vref_diff": ramp["vref_diff"]}
+    for code in range(CODES):
+        result[f"rc_{code:02d}"] = rc_gain[f"rc_code{code}"] * scale
+    result.update({
+        "ota_gain": rc_gain["ota_gain"],
+        "ota_out_min": rc_gain["ota_out_min"],
+        "ota_out_max": rc_gain["ota_out_max"],
+        "vcm_out": rc_gain["vcm_out"],
+        "ramp_delay": ramp["ramp_delay"],
+        "coupling_ratio": ratio,
+        "comp_offset": offset,
+        "comp_delay": comparator["comp_delay"],
+        "droop": comparator["droop"],
+    })
+    check(result)
+    checks = {
+        "rc_ramp_scale": scale,
+        "rc_network_ratio": rc_gain["rc_network_code12"] / result["rc_12"],
+        "coupling_bow": bow,
+        "ramp_cm": ramp["ramp_cm"],
+        "reset_level": ramp["reset_level"],
+        "held_error_0v1": comparator["held_run0"] - HOLDS[0],
+        "held_error_0v9": comparator["held_run1"] - HOLDS[1],
+        "held_error_0v5": comparator["held_run2"] - HOLDS[2],
+        "comp_delay_half": comparator["comp_delay_half"],
+    }
+    return result, checks
+
+
+def check(result):
+    for key, value in result.items():
+        if key == "corner":
+            continue
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise BlockError(f"parameter {key} is not finite ({value})")
+    for key in [f"rc_{code:02d}" for code in range(CODES)] + ["ota_gain", "vref_diff", "coupling_ratio"]:
+        if result[key] <= 0:
+            raise BlockError(f"parameter {key} is not positive ({result[key]:.6g})")
+    if not result["ota_out_min"] < result["vcm_out"] < result["ota_out_max"]:
+        raise BlockError(f"vcm_out {result['vcm_out']:.4g} V is not inside the output range "
+                         f"{result['ota_out_min']:.4g} to {result['ota_out_max']:.4g} V")
+
+
+# ============================================================================
+# Mid-scale conversion
+# ============================================================================
+
+def midscale(folder):
+    """Code and real-valued code of the one conversion in midscale.dat, read
+    as bench/measure_convert.py reads the convert bench."""
+    path = folder / "midscale.dat"
+    with open(path) as handle:
+        header = tuple(handle.readline().split())
+        if header != RECORD_COLUMNS:
+            raise BlockError(f"{path}: columns {list(header)} are not {list(RECORD_COLUMNS)}")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BlockError(f"{path}: unreadable row ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != len(RECORD_COLUMNS) or not np.all(np.isfinite(table)):
+        raise BlockError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, or values not finite")
+    record = {name: table[:, index] for index, name in enumerate(RECORD_COLUMNS)}
+    time = record["time"]
+    if np.any(np.diff(time) <= 0):
+        raise BlockError(f"{path}: time does not increase")
+
+    done = measure_convert.crossings(time, record["v(done)"], LOGIC_THRESHOLD)
+    if done.size != 1:
+        raise BlockError(f"{path}: {done.size} DONE pulses, not one")
+    done = float(done[0])
+    if time[-1] < done + CODE_READ_DELAY:
+        raise BlockError(f"{path}: the record ends {time[-1] - done:.3g} s after DONE")
+    start = measure_convert.last_before(
+        measure_convert.crossings(time, record["v(rst_int)"], LOGIC_THRESHOLD, rising=False), done)
+    if start is None:
+        raise BlockError(f"{path}: no ramp start before DONE")
+
+    # Latch kickback can lift the preamplifier output above zero early in
+    # the ramp, so the crossing is the last one before DONE
+    rises = measure_convert.crossings(time, record["preamp"], 0.0)
+    rises = rises[(rises > start) & (rises < done)]
+    if rises.size == 0:
+        raise BlockError(f"{path}: no preamplifier crossing in the ramp")
+
+    code = measure_convert.value_at(time, record["code"], done + CODE_READ_DELAY)
+    if abs(code - round(code)) > 1e-6:
+        raise BlockError(f"{path}: DOUT reads {code} after DONE")
+    return {"code": int(round(code)), "code_real": float((rises[-1] - start) / PERIOD)}
+
+
+# ============================================================================
+# Files
+# ============================================================================
+
+def write(path, title, values):
+    width = max(len(key) for key in values)
+    lines = [f"# {title}"]
+    for key, value in values.items():
+        if isinstance(value, float):
+            text = f"{value:.7g}"
+        else:
+            text = str(value)
+        lines.append(f"{key:<{width}}  {text}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(folder, environ=None):
+    """Runs every block deck at the corner of the environment in folder,
+    writes the parameter file and midscale.txt there and returns what they
+    hold, with the consistency checks and the CPU time of each deck."""
+    environ = dict(os.environ if environ is None else environ)
+    corner = environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BlockError("SIGNOFF_CORNER is not set")
+    paths(environ)
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    cpu = simulate(DECKS, folder, environ)
+    rc_gain = figures("rc_gain", folder)
+    ramp = figures("ramp_start", folder)
+    comparator = figures("comparator_path", folder)
+    figures("midscale", folder)
+    result, checks = parameters(corner, rc_gain, ramp, comparator)
+    conversion = midscale(folder)
+
+    write(folder / PARAMETER_FILE, f"Model parameters from the block runs at {corner}", result)
+    write(folder / MIDSCALE_FILE, f"Transistor-level mid-scale conversion at {corner}", conversion)
+    return {
+        "parameters": result,
+        "midscale": conversion,
+        "checks": checks,
+        "cpu": cpu,
+        "parameter_file": folder / PARAMETER_FILE,
+        "midscale_file": folder / MIDSCALE_FILE,
+    }
