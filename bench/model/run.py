@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import blocks  # noqa: E402
+import linearity  # noqa: E402
+import model_run  # noqa: E402
 
 
 def show(name, value):
@@ -23,23 +26,39 @@ def main():
     if not folder:
         print("model: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+    folder = Path(folder)
+
+    # Block runs, then the model with their parameters
     try:
-        result = blocks.run(Path(folder) / "blocks")
-    except (OSError, blocks.BlockError) as error:
+        measured = blocks.run(folder / "blocks")
+        model = model_run.run(measured["parameter_file"], folder / "icarus")
+    except (OSError, blocks.BlockError, model_run.ModelRunError, linearity.LinearityError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # The corner is the name of the run, not a figure
-    for name, value in result["parameters"].items():
+    # Parameters and block checks, for the record
+    for name, value in measured["parameters"].items():
         if name != "corner":
             show(name, value)
-    for name, value in result["midscale"].items():
-        show(f"midscale_{name}", value)
-    for name, value in result["checks"].items():
+    for name, value in measured["checks"].items():
         show(name, value)
-    for name, seconds in result["cpu"].items():
+    for name, seconds in measured["cpu"].items():
         show(f"cpu_{name}_s", seconds)
-    print(f"model: parameters in {result['parameter_file']}")
+
+    # Model figures
+    for name in ("inl_lsb", "dnl_lsb", "missing_codes", "trim_code", "gain_error_pct",
+                 "gain_error_integer_pct", "window_low_pct", "window_high_pct",
+                 "window_low_search_pct", "window_high_search_pct", "window_codes"):
+        show(name, model[name])
+
+    # Mid-scale agreement at the nominal code
+    transistor = measured["midscale"]
+    show("midscale_code", transistor["code"])
+    show("midscale_code_real", transistor["code_real"])
+    show("model_midscale_code", model["midscale_code"])
+    show("model_midscale_code_real", model["midscale_code_real"])
+    show("agreement_lsb", float(abs(model["midscale_code"] - transistor["code"])))
+    show("agreement_real_lsb", float(abs(model["midscale_code_real"] - transistor["code_real"])))
     return 0
 
 
