@@ -41,7 +41,7 @@ FIGURES = {
     + tuple(f"decision_run{run}" for run in range(len(HOLDS)))
     + tuple(f"held_run{run}" for run in range(len(HOLDS)))
     + ("comp_delay", "comp_delay_half", "held_difference", "swapped_fraction",
-       "droop_swapped", "droop"),
+       "droop_swapped", "droop", "preamp_lag"),
     "midscale": (),
 }
 
@@ -187,11 +187,17 @@ def coupling(comparator):
 
 
 def parameters(corner, rc_gain, ramp, comparator):
-    """The AC reading of RC misses about 0.1 % of the transient ramp's slope,
-    evenly over the codes (codes 0, 12 and 31 at tt), so every code is
-    scaled by the one factor that gives the ramp's slope at code 12."""
-    ratio, offset, bow = coupling(comparator)
+    """The AC reading of RC at the integrator level misses up to 1 % of the
+    slope of the converter's own ramp, and misses it evenly over the codes
+    (0, 12 and 31 at tt), so every code is scaled by the one factor that
+    gives the ramp's slope at code 12. The output common mode is the one
+    inside the converter, during that ramp."""
+    ratio, static_offset, bow = coupling(comparator)
     scale = ramp["vref_diff"] / (ramp["ramp_slope"] * rc_gain["rc_code12"])
+
+    # The preamplifier trails a ramp by a fixed time, so at the ramp rate of
+    # code 12 its trip comes that much later than the static one
+    offset = static_offset + ramp["ramp_slope"] * comparator["preamp_lag"] / ratio
     result = {"corner": corner, "vref_diff": ramp["vref_diff"]}
     for code in range(CODES):
         result[f"rc_{code:02d}"] = rc_gain[f"rc_code{code}"] * scale
@@ -199,7 +205,7 @@ def parameters(corner, rc_gain, ramp, comparator):
         "ota_gain": rc_gain["ota_gain"],
         "ota_out_min": rc_gain["ota_out_min"],
         "ota_out_max": rc_gain["ota_out_max"],
-        "vcm_out": rc_gain["vcm_out"],
+        "vcm_out": ramp["ramp_cm"],
         "ramp_delay": ramp["ramp_delay"],
         "coupling_ratio": ratio,
         "comp_offset": offset,
@@ -210,8 +216,10 @@ def parameters(corner, rc_gain, ramp, comparator):
     checks = {
         "rc_ramp_scale": scale,
         "rc_network_ratio": rc_gain["rc_network_code12"] / result["rc_12"],
+        "comp_offset_static": static_offset,
+        "preamp_lag": comparator["preamp_lag"],
         "coupling_bow": bow,
-        "ramp_cm": ramp["ramp_cm"],
+        "vcm_integrator": rc_gain["vcm_out"],
         "reset_level": ramp["reset_level"],
         "held_error_0v1": comparator["held_run0"] - HOLDS[0],
         "held_error_0v9": comparator["held_run1"] - HOLDS[1],

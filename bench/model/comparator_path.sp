@@ -14,7 +14,10 @@
 * ramp 2 LSB (of the coupling found in runs 1 and 2) below the mid-scale
 * trip, steps it to 1 LSB above just after a latch edge and keeps it there.
 * The next edge gives the decision delay, and the held difference over the
-* remaining 3.3 us gives the droop, referred to the converter input.
+* remaining 3.3 us gives the droop, referred to the converter input. Run 5
+* passes the mid-scale trip at 1 LSB a clock, the converter's own rate, and
+* gives the preamplifier's lag there, from the ramp reaching the trip of run
+* 3 to the last rising zero crossing of the preamplifier output.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -99,7 +102,7 @@ cout out 0 10f
 
 .control
 set num_threads=1
-save v(out) v(clk) v(rp) v(rn) v(xs.hp) v(xs.hn) v(vddd) v(vdda)
+save v(out) v(clk) v(rp) v(rn) v(xs.hp) v(xs.hn) v(xc.op) v(xc.om) v(vddd) v(vdda)
 
 * Loop variables live in the const plot, which every later plot can see
 setplot const
@@ -120,6 +123,7 @@ let hold = 0
 let low = 0
 let high = 0
 let t2 = 0
+let coupling = 0
 
 * ----------------------------------------------------------------------------
 * Runs 1 to 3, trip at three held levels
@@ -217,5 +221,31 @@ echo "droop_swapped = $&droop_swapped"
 echo "droop = $&droop"
 
 wrdata comparator_hold.dat vr vh v(out) v(clk)
+
+* ----------------------------------------------------------------------------
+* Run 5, preamplifier lag at the converter's ramp rate
+* ----------------------------------------------------------------------------
+let low = trips[2] - 8*coupling*lsb
+let high = trips[2] + 6*coupling*lsb
+let t2 = tfast + 14*tclk
+alterparam level1 = $&low
+alterparam time2 = $&t2
+alterparam level2 = $&high
+alterparam level3 = $&high
+reset
+op
+tran 0.2n 3.94u 0 1n
+
+let vr = v(rp) - v(rn)
+let preamp = v(xc.op) - v(xc.om)
+meas tran vraz find vr at=$&taz
+let level = trips[2] + vraz
+meas tran tstatic when vr=$&level rise=1
+let tearly = tstatic - 3*tclk
+let tlate = tstatic + 6*tclk
+meas tran tcross when preamp=0 rise=last from=$&tearly to=$&tlate
+let preamp_lag = tcross - tstatic
+echo "preamp_lag = $&preamp_lag"
+wrdata comparator_lag.dat vr preamp v(out) v(clk)
 .endc
 .end

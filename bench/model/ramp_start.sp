@@ -1,94 +1,77 @@
 * ramp_start.sp   Ramp start of the integrator after the reset release
 * ============================================================================
-* The transient starts from the operating point with EN low, wakes the
-* integrator in reset on clock edge 2 and releases it on edge 101, as the
-* sequencer does after its 96-cycle wake phase, at code 12 with the bench
-* references. The releasing edge reaches the switches as the sequencer
-* drives them: the bridge and co-simulation delays (0.3 ns), a 0.3 ns edge on
-* rst_int and the top level's VDDA buffer. The ramp's zero intercept is taken
-* from its reset level by a line through two points, 0.5 us and 2.5 us after
-* the edge.
+* The integrator is simulated inside the analog top, so its references carry
+* the VCM divider and its outputs the comparator's coupling network, and the
+* swap one period before the release kicks its outputs as in a conversion.
+* Sources stand in for the sequencer. Each control changes as the
+* co-simulated sequencer changes it: 0.3 ns of bridge and co-simulation
+* delay after the clock's mid-level, then a 0.3 ns edge.
+*
+* The transient starts from the operating point with EN low and follows a
+* CAL_BYPASS wake-up at code 12: wake on clock edge 2, hold on edge 98,
+* auto-zero open on 99, swap on 100 and reset release on 101. The latch clock
+* stays gated off, which saves about a quarter of the run. With it running,
+* the intercept moved by 0.013 ns at ff_hot. The ramp's zero intercept is taken
+* from the level that the auto-zero stores, by a line through two points,
+* 0.5 us and 2 us after the edge.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/lt_integrator.spice
 .include $ROOT/spice/lt_top.spice
+.include $ROOT/spice/lt_integrator.spice
 .include $ROOT/bench/lib/bench_bias.spice
+.include $ROOT/bench/lib/bench_sources.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param tclk  = 31.25n
-.param twake = {5n + 2*tclk + 1n}
-.param tedge = {5n + 101*tclk + 0.25n}
+.param tclk = 31.25n
+.func  tout(k) {5n + k*tclk + 0.55n}
 
 * ----------------------------------------------------------------------------
-* Supplies, references and bias
+* Input
 * ----------------------------------------------------------------------------
-vdda   vdda   0      {vdd}
-vddd   vddd   0      {vddd}
-vrp    vrp_s  0      1.05
-vrn    vrn_s  0      0.55
-rrp    vrp_s  vrefp  100
-rrn    vrn_s  vrefn  100
-
-* VCM divider, 50 kOhm source with its decoupling
-rcm1   vrefp  vcm    100k
-rcm2   vcm    vrefn  100k
-ccm    vcm    0      1p
-
-* Bias chain, comparator branch into a copy of the comparator's diode
-xib    ibias  vdda   bench_ibias
-xbias  ibias  en     enb    ibota  ibcm   ibcmp  vdda   0      lt_bias
-xcd    ibcmp  ibcmp  0      0      sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vin   vin_s 0 0.6
+rin   vin_s vin 10k
 
 * ----------------------------------------------------------------------------
-* Clock and reset drive
+* Sequencer outputs
 * ----------------------------------------------------------------------------
-* Rising clock edges at 5 ns + k x 31.25 ns
-vclk   clk_s  0      pulse(0 {vddd} 5n 0.5n 0.5n 15.125n 31.25n)
-rclk   clk_s  clk    50
-vrst   rst_int 0     pwl(0 {vddd} {tedge + 0.3n} {vddd} {tedge + 0.6n} 0)
-xbrst  rst_int 0 0 vdda vdda rst sky130_fd_sc_hd__buf_2
+* Clock edges at 5 ns + k x 31.25 ns come from bench_sources.spice
+ven   ana_en  0 pwl(0 0 {tout(2)} 0 {tout(2) + 0.3n} {vddd})
+vrst  rst_int 0 pwl(0 {vddd} {tout(101)} {vddd} {tout(101) + 0.3n} 0)
+vtrk  trk     0 pwl(0 0 {tout(2)} 0 {tout(2) + 0.3n} {vddd} {tout(98)} {vddd} {tout(98) + 0.3n} 0)
+vaz   az      0 pwl(0 0 {tout(2)} 0 {tout(2) + 0.3n} {vddd} {tout(99)} {vddd} {tout(99) + 0.3n} 0)
+vswp  swp     0 pwl(0 0 {tout(100)} 0 {tout(100) + 0.3n} {vddd})
+vlat  lat_en  0 0
+vsel  sel_mid 0 0
+vt4   trim4   0 0
+vt3   trim3   0 {vddd}
+vt2   trim2   0 {vddd}
+vt1   trim1   0 0
+vt0   trim0   0 0
 
 * ----------------------------------------------------------------------------
-* Control pins, power-down, wake phase and code 12
+* Converter
 * ----------------------------------------------------------------------------
-ven    en_s   0      pwl(0 0 {twake} 0 {twake + 0.5n} {vdd})
-venb   enb_s  0      pwl(0 {vdd} {twake} {vdd} {twake + 0.5n} 0)
-vt4    t4_s   0      0
-vt3    t3_s   0      {vdd}
-vt2    t2_s   0      {vdd}
-vt1    t1_s   0      0
-vt0    t0_s   0      0
-ren    en_s   en     100
-renb   enb_s  enb    100
-rt4    t4_s   trim4  100
-rt3    t3_s   trim3  100
-rt2    t2_s   trim2  100
-rt1    t1_s   trim1  100
-rt0    t0_s   trim0  100
-
-* ----------------------------------------------------------------------------
-* Integrator with the comparator's coupling load
-* ----------------------------------------------------------------------------
-xint   vrefp vrefn vcm op on rst trim4 trim3 trim2 trim1 trim0 ibota ibcm en
-+      vdda 0 lt_integrator
-clp    op     0      250f
-cln    on     0      250f
+xtop vin vmid vlo vrefp vrefn ibias clk
++ ana_en rst_int trk sel_mid az swp lat_en trim4 trim3 trim2 trim1 trim0
++ cmp vdda vddd 0 lt_top
+ccmp  cmp 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(vddd) v(rst) v(op) v(on) v(vrefp) v(vrefn)
-tran 0.1n 5.75u 0 5n
+save v(clk) v(vddd) v(xtop.op) v(xtop.on) v(vrefp) v(vrefn) v(xtop.rst)
+tran 0.1n 5.25u 0 10n
 
-let vod = v(op) - v(on)
+let vod = v(xtop.op) - v(xtop.on)
 let vref = v(vrefp) - v(vrefn)
-let vcm = (v(op) + v(on))/2
+let vcm = (v(xtop.op) + v(xtop.on))/2
 let half = v(vddd)[0]/2
+let tclk = 31.25e-9
 meas tran tedge when v(clk)=$&half rise=102
-let tstart = tedge - 1n
+let tstored = tedge - tclk - 2n
 let tfirst = tedge + 0.5u
-let tsecond = tedge + 2.5u
-meas tran vreset find vod at=$&tstart
+let tsecond = tedge + 2u
+meas tran vreset find vod at=$&tstored
 meas tran vfirst find vod at=$&tfirst
 meas tran vsecond find vod at=$&tsecond
 meas tran vref_diff avg vref from=$&tfirst to=$&tsecond
@@ -105,6 +88,6 @@ echo "ramp_delay = $&ramp_delay"
 
 set wr_singlescale
 set wr_vecnames
-wrdata ramp_start.dat vod v(rst) v(clk)
+wrdata ramp_start.dat vod v(xtop.rst) v(clk)
 .endc
 .end
