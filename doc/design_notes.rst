@@ -629,3 +629,209 @@ highest (+1.145 %) lies 0.19 % above the first, as an offset of about 1 mV
 at the converter input would put it. Six samples can't give a tail
 probability, so the figure that the datasheet quotes for mismatch is the
 window with the offset term, not the normal estimate.
+
+11. Block runs of the model bench
+=================================
+
+The model bench takes the parameters of the real-number model from four
+decks in bench/model, which bench/model/blocks.py runs with ngspice at the
+bench's own corner, two at a time. The decks include the corner's models and
+the bench's cells from signoff, so every deck that holds the integrator
+core simulates its extracted layout, and the sampler and comparator are
+schematics. The driver writes parameters.txt and midscale.txt under blocks/
+in the run folder. A failed run, a failed measure, an error line in a log
+or a missing or non-finite figure stops the bench with an error. The decks
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+     - Netlist
+   * - rc_gain
+     - integrator level with the bias chain and 250 fF loads, references at
+       VCM
+     - rc_00 to rc_31, ota_gain, ota_out_min, ota_out_max
+     - extracted core
+   * - ramp_start
+     - analog top from power-down through a CAL_BYPASS wake at code 12,
+       sources in place of the sequencer
+     - vref_diff, vcm_out, ramp_delay, and the slope that scales the RC
+     - extracted core
+   * - comparator_path
+     - sampler, comparator and bias chain from power-down, a bench ramp in
+       place of the integrator
+     - coupling_ratio, comp_offset, comp_delay, droop
+     - schematic
+   * - midscale
+     - whole converter, sequencer in d_cosim, CAL_BYPASS wake-up and one
+       conversion at 0.6 V, stopped 10 ns after DONE
+     - code, code_real
+     - extracted core
+
+11.1 Methods
+------------
+
+RC is read at every code as the trim bench reads it, from the quadrature
+output at 10 kHz per volt at the reference pins. That reading biases the
+reference switches at 0.8 V, where they conduct worst at ss_cold (6.2 kOhm
+against 0.9 and 3.1 kOhm at 0.55 and 1.05 V, from a DC deck of one switch),
+so it read RC 0.93 % above the slope of the converter's own ramp at ss_cold.
+Every code is therefore scaled by the one factor that gives the ramp's slope
+at code 12 in ramp_start (1.0010 at tt, 0.9907 at ss_cold, 1.0004 at ff_hot).
+Integrator-level ramps at codes 0, 12 and 31 at tt gave the same factor
+within 0.013 %. The slope that the OTA's finite bandwidth costs a ramp (about
+0.35 % at tt, which the network RC alone leaves out) is thus part of rc_NN.
+
+The OTA gain is the output difference over the difference of the virtual
+grounds at 1 Hz with the reset open and the common-mode loop closed. For the
+swing, a servo sets the output difference at DC through the references, and
+its 1 GOhm, 1 F low-pass leaves it open at 1 Hz. Each edge is bisected to
+the output difference where that gain falls to half of its value at the
+balance. Every operating point of the integrator needs gmin stepping (about
+0.5 s), so a bisection of ten points a side takes the place of a DC sweep.
+The two edges are symmetric about the output common mode at nominal devices,
+and the range given is the one that both outputs keep.
+
+The ramp delay runs from the clock's mid-level at the releasing edge to the
+zero intercept of a line through the ramp at 0.5 us and 2 us, taken from
+the level that the auto-zero stores. The swap one period before the release
+kicks the integrator outputs through the coupling network, and about 1 mV of
+the kick is left at the release. First taken on the integrator level from
+its own reset level, the intercept was 11.9 ns at tt, while the converter's
+ramp in midscale crossed its reset level 19.3 ns after the edge and its
+stored level 11.7 ns after it. The deck now runs inside the analog top, with
+the top level's VCM divider on the references and the comparator on the
+outputs. The divider also takes 0.5 mV from vref_diff through the 100 Ohm
+sources. The latch clock stays gated off in that deck, which moved the
+intercept by 0.013 ns at ff_hot and saves about a quarter of the run.
+
+Each trip is the ramp difference at the first latch edge that reads crossed,
+while the ramp rises by 1/8 LSB per clock, less half a step. coupling_ratio
+is the slope through the trips at 0.1 and 0.9 V. comp_offset puts that line
+through the mid-scale trip, which the agreement row reads, with the
+preamplifier's lag added at the ramp rate of code 12 (a run at 1 LSB a clock
+gave 1.7 to 2.8 ns, or 0.06 to 0.09 LSB). The hold pedestal grows with VIN
+and not in proportion (+3.2 mV at 0.9 V against +0.6 mV at 0.5 V at tt,
++5.5 mV against +1.6 mV at ff_hot), and the mid-scale trip lies off the line
+through the other two by the bow given in the table below. The model
+carries no such term. comp_delay runs from the latch clock's mid-level to
+90 % of VDDA at a static overdrive of 1 LSB. The droop is the change of the
+held difference over 3.3 us after the swap, read just ahead of two latch
+edges and divided by 1.91, because after the swap a change of the difference
+moves the trip as 1/(1 + 0.91) of the same change at the input. The
+comparator deck runs at reltol=1e-4, because the default moved the trips by
+up to 0.5 mV at ff_hot.
+
+11.2 Figures
+------------
+
+The parameters from one run of the bench at each corner
+(``signoff sim signoff/lumtick.toml model --corner NAME``) are given in the
+following table, with the mid-scale conversion and the checks that the bench
+prints beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vref_diff
+     - 0.49889 V
+     - 0.49900 V
+     - 0.49876 V
+   * - rc_00, rc_12, rc_31
+     - 2.939, 3.942, 5.530 us
+     - 3.660, 4.910, 6.889 us
+     - 2.288, 3.068, 4.303 us
+   * - ota_gain
+     - 2214
+     - 2124
+     - 1887
+   * - ota_out_min, ota_out_max
+     - 0.202, 1.432 V
+     - 0.255, 1.362 V
+     - 0.212, 1.433 V
+   * - vcm_out
+     - 0.8127 V
+     - 0.8047 V
+     - 0.8184 V
+   * - ramp_delay
+     - 11.64 ns
+     - 10.28 ns
+     - 11.73 ns
+   * - coupling_ratio
+     - 1.00063
+     - 0.99635
+     - 1.00490
+   * - comp_offset
+     - -0.35 mV
+     - +0.39 mV
+     - -0.87 mV
+   * - comp_delay
+     - 2.38 ns
+     - 3.18 ns
+     - 2.00 ns
+   * - droop
+     - -0.93 V/s
+     - -0.87 V/s
+     - -2.10 V/s
+   * - code, code_real at 0.6 V
+     - 126, 126.81
+     - 157, 157.32
+     - 99, 99.18
+   * - RC scale factor
+     - 1.0010
+     - 0.9907
+     - 1.0004
+   * - bow at mid-scale
+     - -0.063 LSB
+     - -0.001 LSB
+     - -0.250 LSB
+
+The droop moves the held difference by less than 9 uV over a mid-scale
+conversion. A line with the parameters' slope, delay and trip reaches the
+mid-scale trip 126.78, 157.31 and 99.11 clock periods after the releasing
+edge. The real-valued codes of the transistor-level conversions are 126.81,
+157.32 and 99.18, counted from the fall of rst_int about 0.5 ns after that
+edge.
+
+11.3 CPU time
+-------------
+
+The CPU time of each ngspice run (user and system, as the driver reads it
+from the operating system) in the runs of the table above is given below.
+The machine ran other simulations at the same time. An earlier run of the
+same mid-scale deck at tt took 109 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - tt
+     - ss_cold
+     - ff_hot
+   * - midscale
+     - 183 s
+     - 158 s
+     - 153 s
+   * - comparator_path
+     - 75 s
+     - 65 s
+     - 79 s
+   * - ramp_start
+     - 67 s
+     - 51 s
+     - 50 s
+   * - rc_gain
+     - 24 s
+     - 29 s
+     - 30 s
+   * - All four
+     - 349 s
+     - 303 s
+     - 311 s
