@@ -7,6 +7,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -24,7 +25,6 @@ DECKS = ("midscale", "comparator_path", "rc_gain", "ramp_start")
 PARALLEL = 2
 
 PERIOD = 31.25e-9
-LSB_VOLTS = 1.0 / 256
 CODES = 32
 HOLDS = (0.1, 0.9, 0.5)
 LOGIC_THRESHOLD = 0.8
@@ -110,6 +110,7 @@ def stage(name, folder, names):
 def simulate(names, folder, environ):
     """Runs the decks with ngspice, at most PARALLEL at a time, and returns
     the CPU seconds of each. The first failure stops the others."""
+    decks = {name: stage(name, folder, paths(environ)) for name in names}
     pending = list(names)
     running = {}
     cpu = {}
@@ -117,9 +118,8 @@ def simulate(names, folder, environ):
     while (pending and failure is None) or running:
         while pending and failure is None and len(running) < PARALLEL:
             name = pending.pop(0)
-            deck = stage(name, folder, paths(environ))
             log = open(folder / f"{name}.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environ,
+            process = subprocess.Popen(["ngspice", "-b", decks[name].name], cwd=folder, env=environ,
                                        stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
             running[process.pid] = (name, process, log)
 
@@ -132,8 +132,13 @@ def simulate(names, folder, environ):
         cpu[name] = usage.ru_utime + usage.ru_stime
         if process.returncode != 0 and failure is None:
             failure = f"ngspice exited with {process.returncode} on {name}.sp, see {folder / (name + '.log')}"
-            for _, other, _ in running.values():
-                other.kill()
+            # Signalled by pid, because Popen.kill() may reap an exited
+            # run before wait4 reads its usage
+            for other in running:
+                try:
+                    os.kill(other, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
 
     if failure:
         raise BlockError(failure)
