@@ -23,7 +23,7 @@ every switch of the integrator is now LVT. Each LVT device sits behind an
 off regular device or has no DC path in power-down.
 
 1.2 Output common-mode error of 4.2 mV
--------------------------------------
+--------------------------------------
 
 The OTA tail ran at 0.23 V of drain-source voltage against 0.70 V on its
 reference diode, so the mirror did not copy its current. The mirrors now
