@@ -151,3 +151,20 @@ def test_damaged_results_record_raises(tmp_path, text):
     path.write_text(text)
     with pytest.raises(model_run.ModelRunError):
         model_run.read_results(path)
+
+
+def test_timed_out_point_has_no_gain(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text(GOOD.replace("230 230.945970710", "255 nan"))
+    found = model_run.read_results(path)
+    low, high = found["point"]
+    assert math.isnan(high[2])
+    assert model_run.gain_error(low[2], high[2]) is None
+    assert model_run.gain_error(low[1], high[1]) is not None
+
+
+def test_nan_outside_a_real_code_raises(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text(GOOD.replace("point 1.000000", "point nan"))
+    with pytest.raises(model_run.ModelRunError):
+        model_run.read_results(path)

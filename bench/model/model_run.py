@@ -161,6 +161,10 @@ LINES = {
 }
 
 
+# Fields that hold a real-valued code
+REAL_FIELDS = {"point": (2,), "window": (3, 5)}
+
+
 def read_results(path):
     """Lines of a results record by kind, checked against the end line."""
     found = {kind: [] for kind in LINES}
@@ -188,7 +192,9 @@ def read_results(path):
             values = tuple(kind_of(text) for kind_of, text in zip(LINES[kind], rest))
         except ValueError as error:
             raise ModelRunError(f"{path}:{number}: unreadable line '{line}'") from error
-        if not all(math.isfinite(value) for value in values):
+        # A real-valued code is NaN when the ramp timed out before crossing
+        if not all(math.isfinite(value) or (index in REAL_FIELDS.get(kind, ()) and math.isnan(value))
+                   for index, value in enumerate(values)):
             raise ModelRunError(f"{path}:{number}: non-finite value in '{line}'")
         found[kind].append(values)
         count += 1
@@ -211,6 +217,9 @@ def point(found, volts, path):
 
 
 def gain_error(low, high):
+    """Gain error from real-valued codes, or None when a ramp never crossed."""
+    if math.isnan(low) or math.isnan(high):
+        return None
     return measure_convert.gain_error_pct(low, high, LOW_POINT, HIGH_POINT)
 
 
@@ -281,6 +290,8 @@ def window_figures(image, work, points=WINDOW_POINTS):
             raise ModelRunError(f"{results}: window point {index} at scale {item[0]}")
     gains = [gain_error(item[3], item[5]) for item in window]
     landing = [item[1] for item in window]
+    if None in gains:
+        return {"window_uncrossed": gains.count(None)}
     return {
         "window_low_pct": min(gains) - OFFSET_TERM_PCT,
         "window_high_pct": max(gains) + OFFSET_TERM_PCT,

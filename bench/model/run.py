@@ -3,6 +3,7 @@
 # run.py   Command of the model bench at one corner
 # ============================================================================
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -45,11 +46,14 @@ def main():
     for name, seconds in measured["cpu"].items():
         show(f"cpu_{name}_s", seconds)
 
-    # Model figures
+    # Model figures. A gain figure is left out when a ramp timed out before
+    # its crossing, so its row reads as not measured.
     for name in ("inl_lsb", "dnl_lsb", "missing_codes", "trim_code", "gain_error_pct",
                  "gain_error_integer_pct", "window_low_pct", "window_high_pct",
-                 "window_low_search_pct", "window_high_search_pct", "window_codes"):
-        show(name, model[name])
+                 "window_low_search_pct", "window_high_search_pct", "window_codes",
+                 "window_uncrossed"):
+        if model.get(name) is not None:
+            show(name, model[name])
 
     # Mid-scale agreement at the nominal code
     transistor = measured["midscale"]
@@ -58,7 +62,9 @@ def main():
     show("model_midscale_code", model["midscale_code"])
     show("model_midscale_code_real", model["midscale_code_real"])
     show("agreement_lsb", float(abs(model["midscale_code"] - transistor["code"])))
-    show("agreement_real_lsb", float(abs(model["midscale_code_real"] - transistor["code_real"])))
+    difference = abs(model["midscale_code_real"] - transistor["code_real"])
+    if math.isfinite(difference):
+        show("agreement_real_lsb", float(difference))
     return 0
 
 
