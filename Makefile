@@ -14,6 +14,7 @@ all: build
 include mk/sequencer.mk
 include mk/sweeps.mk
 include mk/layout.mk
+include mk/plots.mk
 include mk/flow.mk
 
 # -----------------------------------------------------------------------------
