@@ -105,13 +105,14 @@ The design is kept in the following folders.
 | spice/ | one SPICE subcircuit per block (sampler, drawn integrator core with the OTA, CMFB, resistors and MIM banks, bank switches, comparator) and the integrator and top levels with the bias |
 | layout/ | the klayout.db script that draws the integrator core |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| bench/ | ngspice testbenches named for what they measure, the measurement script of the convert bench, and shared bench sources |
+| model/ | the real-number SystemVerilog model of the analog path and its Icarus top |
+| bench/ | ngspice testbenches named for what they measure, the measurement script of the convert bench, the linearity arithmetic, the model bench's block decks and driver in bench/model/, and shared bench sources |
 | synth/ | the Yosys script and the netlister that turn the sequencer into a SPICE netlist of kit cells |
 | flow/ | the OpenROAD flow settings, SDC and run script of the sequencer, and the parser of the flow's reports |
 | tests/ | Icarus testbenches of the sequencer, pytest cases, and their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| mk/ | make fragments for the sequencer, its flow, the layout, and the crossed-corner and mismatch sweeps |
-| doc/ | design review table, design notes and the layout plot |
+| mk/ | make fragments for the sequencer, its flow, the layout, the datasheet plots, and the crossed-corner and mismatch sweeps |
+| doc/ | datasheet, design review table, design notes, and the plots with the scripts that make them |
 
 ## 5 Build and test
 
@@ -125,6 +126,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 | `make crossings` | the short benches at the crossed corners of bench/crossings.toml, outside CI |
 | `make mismatch` | the convert bench at tt over six mismatch samples, with each sample's gain after trim, outside CI |
 | `make flow` | the stock OpenROAD flow of the sequencer into build/flow, printing its slack and violations |
+| `make plots` | renews the datasheet plots from the outputs of a sign-off run (`PLOT_RUN`, by default build/signoff/lumtick); needs matplotlib |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
