@@ -8,7 +8,6 @@ module lt_sequencer #(
     parameter int unsigned WAKE_CYCLES       = 96,
     parameter int unsigned RESET_CYCLES      = 32,
     parameter int unsigned CAL_THRESHOLD     = 129,
-    parameter int unsigned CAL_THRESHOLD_LOW = 130,
     parameter logic [4:0]  CAL_LOW_CODES     = 5'd8,
     parameter int unsigned CAL_TIMEOUT       = 131,
     parameter int unsigned CONV_TIMEOUT      = 255,
@@ -52,7 +51,6 @@ module lt_sequencer #(
     localparam count_t CONV_STOP   = count_t'(CONV_TIMEOUT);
     localparam count_t BYPASS_STOP = count_t'(BYPASS_TIMEOUT);
     localparam count_t THRESHOLD   = count_t'(CAL_THRESHOLD);
-    localparam count_t THRESHOLD_LOW = count_t'(CAL_THRESHOLD_LOW);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -110,6 +108,7 @@ module lt_sequencer #(
     logic   timed_out;
     logic   ramp_stop;
     count_t threshold;
+    logic   low_trial;
     logic   bit_kept;
     logic [7:0] code;
 
@@ -125,7 +124,8 @@ module lt_sequencer #(
     // Trial codes below CAL_LOW_CODES are where a slow, high-RC part lands.
     // Its ramp starts later against the clock and its step is the coarsest,
     // so those codes keep one more count to centre the residual on that step.
-    assign threshold = (trial < CAL_LOW_CODES) ? THRESHOLD_LOW : THRESHOLD;
+    assign low_trial = trial < CAL_LOW_CODES;
+    assign threshold = THRESHOLD;
 
     // ------------------------------------------------------------------------
     // Phase machine
@@ -260,17 +260,19 @@ module lt_sequencer #(
     // Integrator reset
     // ------------------------------------------------------------------------
 
-    // A calibration ramp is released on the falling edge, half a period after
-    // its conversion counterpart. Every latch edge then falls half a period
-    // earlier on the ramp, so the search thresholds fall at 129.5 and 130.5
-    // periods of ramp. Only one term of the OR changes at any edge, so
-    // rst_int can't glitch.
+    // A calibration ramp from trial code 8 up is released on the falling
+    // edge, half a period after its conversion counterpart. Every latch edge
+    // then falls half a period earlier on the ramp, so its last kept crossing
+    // is 129.5 periods of ramp. Below code 8, where the slow high-RC part
+    // lands, the ramp is released on the rising edge and the last kept
+    // crossing is 130.0 periods. Only one term of the OR changes at any edge,
+    // so rst_int can't glitch.
     always_ff @(negedge clk or negedge run_rst_n) begin
         if (!run_rst_n) rst_late <= 1'b1;
         else rst_late <= rst_ramp;
     end
 
-    assign rst_int = rst_ramp | (rst_late & calibrating);
+    assign rst_int = rst_ramp | (rst_late & calibrating & ~low_trial);
 
     // ------------------------------------------------------------------------
     // Stored code and output code

@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_cal_threshold.sv   Search thresholds at 129.5 and 130.5 periods of ramp
+// tb_cal_threshold.sv   Search thresholds at 129.5 and 130.0 periods of ramp
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -11,7 +11,7 @@ module tb_cal_threshold;
     // Last kept crossing in periods from the start of a calibration ramp,
     // for trial codes from 8 up and below 8
     localparam real EDGE     = 129.5;
-    localparam real EDGE_LOW = 130.5;
+    localparam real EDGE_LOW = 130.0;
     localparam real MARGIN   = 0.1;
 
     // Landing codes of the three corners and both sides of the region edge
@@ -24,16 +24,20 @@ module tb_cal_threshold;
     int   first_latch = 0;
     real  edge_of;
 
-    // Calibration ramps start while the clock is low, conversions while high
+    real  first_expected;
+
+    // Calibration ramps from code 8 up start while the clock is low, the
+    // others while it is high
     always @(negedge rst_int) if (ana_en === 1'b1) begin
         if (sel_mid === 1'b1) calibration_ramps++;
-        if (clk !== ~sel_mid) wrong_edge++;
+        if (clk !== ~late_ramp()) wrong_edge++;
     end
 
-    // First latch edge, half a period into a calibration ramp
+    // First latch edge, half a period into a late-starting ramp
     always @(negedge rst_int) if (ana_en === 1'b1) begin
+        first_expected = late_ramp() ? 0.5 : 1.0;
         @(posedge analog.latch_clock);
-        if (half_periods($realtime - ramp_start) != ((sel_mid === 1'b1) ? 0.5 : 1.0)) first_latch++;
+        if (half_periods($realtime - ramp_start) != first_expected) first_latch++;
     end
 
     task automatic search_at(input logic [4:0] code, input real periods, input logic [4:0] result);
@@ -63,8 +67,9 @@ module tb_cal_threshold;
         search_at(5'd12, 129.9, 5'd11);
         search_at(5'd8, 129.6, 5'd7);
 
-        // Below the region edge a crossing past 130 periods is kept
-        search_at(5'd3, 130.3, 5'd3);
+        // Below the region edge a crossing past 129.5 periods is kept
+        search_at(5'd3, 129.8, 5'd3);
+        search_at(5'd7, 129.8, 5'd7);
 
         check(wrong_edge == 0, $sformatf("%0d ramps released on the wrong clock edge", wrong_edge));
         check(first_latch == 0, $sformatf("%0d ramps with the first latch edge misplaced", first_latch));

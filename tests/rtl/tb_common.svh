@@ -175,17 +175,16 @@
     endfunction
 
     // Binary search on the model, with its calibration timeout. The latch
-    // edges sit CAL_START periods earlier on a calibration ramp, and trial
-    // codes below CAL_LOW_CODES keep one count more than the threshold.
+    // edges sit CAL_START periods earlier on a calibration ramp from trial
+    // code CAL_LOW_CODES up, and where they are on a conversion below it.
     localparam int CAL_LOW_CODES = 8;
 
     function automatic logic [4:0] expected_search(input int threshold, input int timeout);
         logic [4:0] result = 5'b00000;
         for (int k = 4; k >= 0; k--) begin
             logic [4:0] candidate = result | (5'b00001 << k);
-            real counts = cal_periods(candidate) + CAL_START;
-            int  limit = (candidate < CAL_LOW_CODES) ? threshold + 1 : threshold;
-            if (counts < real'(timeout + 1) && floor_code(counts) <= limit) result = candidate;
+            real counts = cal_periods(candidate) + ((candidate < CAL_LOW_CODES) ? 0.0 : CAL_START);
+            if (counts < real'(timeout + 1) && floor_code(counts) <= threshold) result = candidate;
         end
         return result;
     endfunction
@@ -219,8 +218,13 @@
         return (later - earlier > PERIOD - 2.0) && (later - earlier < PERIOD + 2.0);
     endfunction
 
+    // Calibration ramps from code 8 up start on the falling edge
+    function automatic logic late_ramp();
+        return (sel_mid === 1'b1) && (trim >= 5'd8);
+    endfunction
+
     // Rising clock edge that starts each ramp's count
-    always @(negedge rst_int) ramp_edge = (sel_mid === 1'b1) ? $realtime - CAL_START * PERIOD : $realtime;
+    always @(negedge rst_int) ramp_edge = late_ramp() ? $realtime - CAL_START * PERIOD : $realtime;
 
     always @(negedge rst_int) if (ana_en === 1'b1) begin
         if (ramps < MAX_RAMPS) begin
@@ -232,9 +236,9 @@
         if (check_start_order) begin
             check(one_period(az_fall, trk_fall), "az must fall one cycle after trk");
             check(one_period(swp_rise, az_fall), "swp must rise one cycle after az falls");
-            if (sel_mid === 1'b1)
+            if (late_ramp())
                 check(one_period($realtime - CAL_START * PERIOD, swp_rise),
-                      "calibration ramp must start one and a half cycles after swp rises");
+                      "calibration ramp from code 8 up must start one and a half cycles after swp rises");
             else
                 check(one_period($realtime, swp_rise), "ramp must start one cycle after swp rises");
             @(negedge clk);
