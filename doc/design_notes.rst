@@ -442,6 +442,9 @@ below code 8, with the short ramp latency of a fast part, and its upper edge
 with the offset term is estimated at about +2.2 %. That combination is none
 of the locked corners, and it was not run on the convert bench.
 
+The low-code edge was moved after the model's window, as note 8.6
+describes. Below code 8 the last kept crossing is now 130.0 periods.
+
 8.2 Device bypass corrupted the convert bench
 ---------------------------------------------
 
@@ -487,6 +490,38 @@ about 170 kOhm to hold the RC, and gives the OTA 2.4 times the bank
 capacitance to drive. At the present Cf of 35 units the same goal would need
 2,180 um2 per unit. With the kit's larger figure and 10 x 10 um units the
 largest step is about 2.07 % at 3 sigma, which the datasheet must state.
+
+8.6 Low-code threshold one half-period late
+-------------------------------------------
+
+The model bench sweeps every RC of a corner by a common factor from 0.96 to
+1.04 and runs the model's own search at each step, so its window holds
+every landing code that a part near the corner can reach. At ss_cold it
+read -1.48 to +2.12 % with the offset term, over landing codes 2 to 5, which
+missed the project row landing_window_high. The upper edge of 8.1 was
+taken at the landing code alone.
+
+The model's timing was checked against the convert bench's record at
+ss_cold from the CI run of commit 9f88028. Every calibration ramp's
+preamplifier crossing, counted from the ramp's start, lies 0.15 to 0.18
+periods after the straight line from the block parameters, and 0.02 to 0.15
+periods after it at tt and ff_hot. The later ramp start at ss_cold that 8.1
+drew from the intercepts of the conversion codes does not show in the
+calibration ramps, so the extra count below code 8 overshot by about half a
+period (0.39 % of gain).
+
+Calibration ramps below trial code 8 now start on the rising edge, as
+conversions do, with the same threshold of 129 counts, so their last kept
+crossing is 130.0 periods. From code 8 up nothing changed. The Icarus test
+tb_cal_threshold and the expected search of the testbenches follow the new
+edge, and the old sequencer fails tb_cal_threshold. The model's window at
+ss_cold is now -1.87 to +1.71 % with the offset term (model bench at
+ss_cold, extracted core), and at the crossing of fast MOS with high
+resistance and capacitance at -40 C, the case that 8.1 left open, -1.88 to
++1.78 % (landing code 3). At the same crossing at 85 C the part lands at
+code 0, and the sweep's upper edge reads +3.85 %, because parts with up to
+4 % more RC than that corner lie beyond the code range (RC at code 0 is
+3.977 us there, note 9.1).
 
 9. Crossed corners
 ==================

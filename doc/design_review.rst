@@ -254,7 +254,9 @@ the design notes, sections 6 to 10.
      - serious
      - Calibration ramps start on the falling clock edge, and trial codes
        below 8 keep one more count, so the last kept crossing is 129.5
-       periods (130.5 below code 8).
+       periods (130.5 below code 8). After the model's window, ramps below
+       code 8 start on the rising edge instead, with the same count, so
+       their last kept crossing is 130.0 periods (design notes, note 8.6).
      - Icarus test ``tb_cal_threshold``; window edges at every corner in
        the design notes; convert bench
    * - T5

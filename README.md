@@ -94,7 +94,7 @@ Every wake-up calibrates unless KEEP is high and a valid code is stored. The RC 
 
 Each ramp is preceded by a reset phase of 32 clock cycles (96 after a wake-up). The integrator is then a resistive-feedback amplifier whose outputs settle to 0.8 V, the sampler tracks VIN (VMID during calibration) against VLO, and the preamplifier stores its own offset in unity feedback. The sampler then opens, the auto-zero opens, and the coupling network swaps, which moves the preamplifier inputs by the held difference. On the next edge the integrator ramps the reference difference and the latch is clocked every cycle. The code is the number of whole clock periods before the first latch edge that reads crossed.
 
-A cold wake-up runs five calibration ramps against VMID, most significant bit first. A calibration ramp starts on the falling clock edge, half a period after a conversion ramp would, and a bit is kept when the count is at most 129 (130 while the trial code is below 8). The last kept crossing is therefore 129.5 clock periods of ramp, or 130.5 below code 8, where a slow part's later ramp start is made up. The result is written to the stored code, and its valid flag is set one cycle later if the sequencer is still running. Conversions then repeat while EN is high.
+A cold wake-up runs five calibration ramps against VMID, most significant bit first. A bit is kept when the count is at most 129. From trial code 8 up a calibration ramp starts on the falling clock edge, half a period after a conversion ramp would, so the last kept crossing is 129.5 clock periods of ramp. Below code 8, where the slow high-RC part lands and the steps are coarser, the ramp starts on the rising edge and the last kept crossing is 130.0 periods. The result is written to the stored code, and its valid flag is set one cycle later if the sequencer is still running. Conversions then repeat while EN is high.
 
 ## 4 Repository
 
