@@ -175,10 +175,11 @@ repeat while EN is high.
 EN high starts a wake phase of 96 cycles, in which the bias, the
 integrator and the preamplifier settle from the power-down state. A cold
 wake-up then runs five calibration ramps against VMID, most significant bit
-first. A calibration ramp starts on the falling clock edge and stops at its
-decision or at 131 counts. A bit is kept when the count is at most 129
-(130 while the trial code is below 8), so the last kept crossing is 129.5
-clock periods of ramp, or 130.5 below code 8. The result is written to the
+first. A calibration ramp stops at its decision or at 131 counts, and a
+bit is kept when the count is at most 129. From trial code 8 up the ramp
+starts on the falling clock edge, so the last kept crossing is 129.5 clock
+periods of ramp. Below code 8 it starts on the rising edge, and the last
+kept crossing is 130.0 periods. The result is written to the
 stored code, and its valid flag is set one cycle later if the sequencer is
 still running. The first conversion follows at once. The timing is given
 in the table below, for a 32 MHz clock.
