@@ -283,7 +283,42 @@ Mismatch and noise add random terms that the nominal rows do not see. The
 single-point calibration turns an offset at the converter input into gain
 error at 0.2 % of gain per mV.
 
-@@MISMATCH_NOISE@@
+The random offset at the converter input was run on the offset bench, with
+the comparator and sampler over 30 fixed-seed mismatch samples at tt and a
+bench ramp in place of the integrator. It reads @@OFFSET@@ LSB at 3 sigma
+about the mean (limit +-4 LSB, schematic, same run). At 0.2 % of gain per
+mV this is a gain term of +-0.48 % at 3 sigma, which the landing window of
+section 5 includes.
+
+Mismatch of the MIM bank was run on the bankstep bench over 30 samples at
+tt. The largest step of one side's bank reads @@BANKSTEP@@ % of its centre
+capacitance at 3 sigma (stretch row, at most 2 %, extracted core, same
+run). The kit's models give MIM mismatch as 0.47 % um over the square root
+of the area, which is six times below the 2.8 % that the plan assumed. With
+that figure the 15 to 16 transition would reach about 2.07 % at 3 sigma.
+
+Six mismatch samples of the whole converter at tt (``make mismatch``,
+extracted core, outside CI) read -1.03 to +1.15 % of gain after trim, with
+landing codes 12 and 13, all inside the landing window with the offset
+term.
+
+Noise at the decision is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The noise
+bench refers every term to the converter input at the state in which it is
+sampled, as given in the table below (noise bench, schematic sampler and
+comparator, extracted integrator core, same run).
+
+@@TABLE_NOISE@@
+
+The auto-zero sample of the preamplifier inputs dominates. It is referred
+to the input through the coupling network, which passes only a quarter of
+the held difference to those inputs. The total is about ten times the
+0.15 mV that the plan budgeted. It gives a random gain term of
+@@NOISE_GAIN@@ % rms in the calibration, which widens the landing window by
+about three times that at 3 sigma, and @@NOISE_LSB@@ LSB rms on a single
+conversion. This is an open item of this release (signoff/pending,
+decision_noise). The poly resistors do make their thermal noise in .noise
+(ratio to 4kTR of 1.00 at every corner).
 
 7. Layout of the core
 =====================
@@ -309,4 +344,46 @@ match and the trim span on the extracted netlist, and @@CORE_VERDICT@@.
 9. Integration notes
 ====================
 
-@@INTEGRATION@@
+The PMIC must supply the following, and every bench feeds the IP through
+these impedances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Requirement
+   * - VREFP, VREFN
+     - 1.05 V and 0.55 V from a source of at most 100 Ohm each. An error
+       of the difference moves the ramp as RC does, and the calibration
+       trims it with RC within the code range.
+   * - VMID
+     - 0.6 V, at most 1 kOhm. The calibration sets the ramp against
+       VMID - VLO, so an error of that difference is a gain error of the
+       same size after trim.
+   * - VLO
+     - 0.1 V, at most 1 kOhm. It is the zero of the input scale.
+   * - VIN
+     - 0.1 to 1.1 V through 10 kOhm. Above about 1.1 V the code reads 255.
+   * - IBIAS
+     - 10 uA into the pin from a PMOS mirror on VDDA, with the pin at least
+       0.3 V below VDDA. The pin sits 0.79 V below VDDA at ss_cold (opbias
+       bench).
+   * - CLK
+     - 32 MHz, running through the wake-up and every conversion. A stopped
+       clock leaves the phase machine where it is, and EN low resets it.
+
+VDDA and VDDD may sit at opposite ends of 1.62 to 1.98 V. The short
+benches were run with them so (``make crossings``, outside CI), and
+power-down, start-up and the first code held. The convert bench was not
+run with unequal supplies.
+
+KEEP reuses the stored code, so the gain follows RC from the temperature of
+the last calibration. RC drifts by about 0.05 % per degree (trim bench at
+tt), so a warm wake-up must be used only while the die stays within 5 C of
+that temperature. A cold wake-up always calibrates. CAL_BYPASS is a test
+mode with the untrimmed gain error of section 4.
+
+CMP is sampled by one register. The StrongARM latch and its SR latch
+resolve in 2 to 3.2 ns at 1 LSB of overdrive (model bench), so the register
+sees a settled level for the rest of the 31.25 ns period in every case but
+a decision left balanced for that long.
