@@ -30,6 +30,14 @@ else
     suffix=""
 fi
 
+# With --figures a failed check is only a figure, so the script exits 0
+# once every testbench has compiled and reported its result
+figures_only=0
+if [ "${1:-}" = "--figures" ]; then
+    figures_only=1
+    shift
+fi
+
 if [ $# -gt 0 ]; then
     benches=("$@")
 else
@@ -41,6 +49,7 @@ fi
 
 passed=0
 failed=0
+broken=0
 checked=0
 failures=0
 unknown=0
@@ -53,6 +62,7 @@ for bench in "${benches[@]}"; do
     if ! "$iverilog" -g2012 -s "$bench" -o "$image" -I "$here" "${sources[@]}" "$here/$bench.sv" >"$log" 2>&1; then
         echo "FAIL $bench: does not compile (see $log)"
         failed=$((failed + 1))
+        broken=$((broken + 1))
         failures=$((failures + 1))
         continue
     fi
@@ -63,6 +73,7 @@ for bench in "${benches[@]}"; do
     if [ -z "$result" ]; then
         echo "FAIL $bench: no result line (see $log)"
         failed=$((failed + 1))
+        broken=$((broken + 1))
         failures=$((failures + 1))
         continue
     fi
@@ -90,4 +101,8 @@ echo "checked = $checked"
 echo "unknown_outputs = $unknown"
 
 echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+if [ "$figures_only" -eq 1 ]; then
+    [ "$broken" -eq 0 ] && [ $((passed + failed)) -gt 0 ]
+else
+    [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+fi
