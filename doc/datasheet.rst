@@ -339,7 +339,50 @@ match and the trim span on the extracted netlist, and @@CORE_VERDICT@@.
 8. Verification
 ===============
 
-@@VERIFICATION@@
+Every row of section 4 comes from one configuration of kind models,
+signoff/lumtick.toml, which ``signoff run`` judges at the three corners.
+The drawn core has its own configuration of kind analog,
+signoff/lumtick_core.toml, with DRC, LVS and its trim span. CI
+(``.ci/run``) builds everything from source and runs both whole. Only a
+final line of SIGNOFF PASS is signed off. The benches are listed in the
+table below with the CPU time of one run in the same CI run.
+
+@@TABLE_BENCHES@@
+
+The sequencer is checked by nine self-checking Icarus testbenches around
+the real-number model with typed-in design values (the logic bench), on
+the RTL and on its gate netlist, and a reset test fails on any unknown
+output. It goes through the kit's stock OpenROAD flow on sky130hd at the
+slow and fast corners with a 5 % derate (the flow bench, section 4).
+
+Four planted faults are applied to a copy of the project in every
+``signoff run``, and each must fail the item given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted slip
+     - Caught by
+   * - bank_bit_miswired
+     - the switches of bank bit 3 driven by the control lines of bit 2
+     - trim_step (17.8 %)
+   * - ota_sinks_diode_connected
+     - the gates of the OTA's output-stage sinks drawn to their drains, so
+       the OTA still biases with a DC gain of 31 to 36 and a swing of 0.47
+       to 1.16 V
+     - the model's INL (78.6 LSB at tt, model bench)
+   * - layout_bank_plates_on_wrong_track
+     - a bank plate strap drawn on the wrong track, shorting vgp and vgn
+     - LVS of the core
+   * - flag_set_with_code_write
+     - the stored code's valid flag set with the code write, one cycle
+       early
+     - the logic bench (tb_commit_edge)
+
+The OTA fault was meant to cut the gain below 25. The miswire that keeps
+the OTA biased gives 31 to 36, and the INL row fails by far, because the
+swing falls too and the top 78 codes go missing.
 
 9. Integration notes
 ====================

@@ -1028,3 +1028,17 @@ same mid-scale deck at tt took 109 s.
      - 349 s
      - 303 s
      - 311 s
+
+14. Sequencer fault not caught
+==============================
+
+The first CI run with the planted sequencer fault (the valid flag set with
+the code write) ended in SIGNOFF FAIL. The fault made tb_commit_edge fail
+two checks, and the logic bench's script then exited 1, as ``make
+rtl-test`` needs it to. A command bench that exits non-zero gives no
+figure, so the logic_bench row read as not measured, which is no catch. The
+script now takes ``--figures`` in the bench's command, and then exits 0 once
+every testbench has compiled and printed its result, so a failed check is
+only the failures figure. A testbench that does not compile or report still
+fails the bench. ``make rtl-test`` runs without the flag and still fails on
+any failed check.
