@@ -2,9 +2,9 @@
 .. datasheet.rst   lumtick datasheet
 .. ===========================================================================
 
-=========================================================
+===========================================================
 lumtick: 8-bit self-trimming single-slope ADC, SKY130 1.8 V
-=========================================================
+===========================================================
 
 1. Description
 ==============
@@ -57,15 +57,15 @@ its corner, run and netlist.
    * - Input range
      - 0.1 to 1.1 V against VLO = 0.1 V
    * - Gain error after trim
-     - @@GAIN_RANGE@@ %FS at the three corners (limit +-2 %FS)
+     - -0.86 to +0.93 %FS at the three corners (limit +-2 %FS)
    * - INL, DNL (model)
-     - @@INL_MAX@@ LSB, @@DNL_MAX@@ LSB
+     - 0.072 LSB, 0.060 LSB
    * - Enable to first valid code
-     - @@WAKE@@ us (limit 45 us)
+     - 33.3 us (limit 45 us)
    * - Supply current while converting
-     - @@IDD@@ mA at tt, both supplies
+     - 0.349 mA at tt, both supplies
    * - Power-down current of VDDA
-     - @@PD@@ uA at ff_hot
+     - 0.168 uA at ff_hot
    * - Core area
      - 449 x 235 um (integrator core, drawn)
 
@@ -198,10 +198,10 @@ in the table below, for a 32 MHz clock.
      - about 26 us
    * - Enable to first valid code at mid-scale (cold wake-up)
      - about 1070
-     - @@WAKE@@ us at ss_cold (convert bench)
+     - 33.3 us at ss_cold (convert bench)
    * - Enable to a full-scale code (warm wake-up with KEEP)
      - about 360
-     - @@WARM@@ us (convert bench)
+     - 11.25 us (convert bench)
 
 3.3 Power-down
 --------------
@@ -228,13 +228,184 @@ that of the untrimmed RC (section 4).
 The table below gives every row of the specification with its worst value
 over the corners at which it is judged: tt (1.8 V, 25 C), ss_cold (1.62 V,
 -40 C, high resistance and capacitance) and ff_hot (1.98 V, 85 C, low
-resistance and capacitance). Every figure comes from `signoff run` inside
-.ci/run on commit @@COMMIT@@ in a fresh clone. "Extracted core" marks a
+resistance and capacitance). Every figure comes from ``signoff run`` inside
+.ci/run on commit 42b7162 in a fresh clone. "Extracted core" marks a
 bench that holds the drawn integrator core as its extracted layout
-(capacitance only), with the other blocks as schematics. "Schematic" marks
-a bench without the core, and "model" a figure of the real-number model.
+(capacitance only), with the other blocks as schematics with junction areas
+and estimated wire loads. "Schematic" marks a bench without the core, and
+"model" a figure of the real-number model.
 
-@@TABLE_ELECTRICAL@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 26 12 12
+
+   * - Row
+     - Limit
+     - Result (worst first)
+     - Corner
+     - Netlist
+   * - Gain error after trim, from conversions at 0.2 and 1.0 V (real-valued codes)
+     - +-2 %FS
+     - +0.93 %FS (ss_cold -0.86, ff_hot +0.18)
+     - tt
+     - extracted core
+   * - Offset, 30 mismatch samples, 3 sigma about the mean
+     - +-4 LSB
+     - -0.62 to +0.51 LSB
+     - tt
+     - schematic
+   * - Enable to first valid code at mid-scale
+     - at most 45 us
+     - 33.3 us (tt 33.0, ff_hot 32.6)
+     - ss_cold
+     - extracted core
+   * - Supply current while converting, both supplies, logic as kit cells
+     - at most 0.75 mA
+     - 0.349 mA
+     - tt
+     - extracted core
+   * - Power-down current of VDDA, taken from a transient
+     - at most 1 uA
+     - 0.168 uA
+     - ff_hot
+     - extracted core
+   * - INL over a full input ramp
+     - at most 1 LSB (stretch 0.5)
+     - 0.072 LSB (ss_cold 0.049, ff_hot 0.066)
+     - tt
+     - model
+   * - DNL over a full input ramp
+     - at most 0.5 LSB
+     - 0.060 LSB (tt 0.051, ss_cold 0.054)
+     - ff_hot
+     - model
+   * - Trim span each side of the centre RC
+     - at least 30 %
+     - 30.58 %
+     - ff_hot
+     - extracted core
+   * - Largest trim step
+     - at most 2 %
+     - 1.976 %
+     - ss_cold
+     - extracted core
+   * - Code error of trimmed conversions at 0.2, 0.6 and 1.0 V
+     - at most 6 LSB
+     - 2.4 LSB (tt 1.6, ff_hot 0.6)
+     - ss_cold
+     - extracted core
+   * - Integrator phase margin, codes 0 and 31, integrating and in reset
+     - at least 60 deg
+     - 70.8 deg
+     - ff_hot
+     - extracted core
+   * - CMFB phase margin
+     - at least 45 deg
+     - 70.1 deg
+     - ff_hot
+     - extracted core
+   * - Preamplifier phase margin in auto-zero
+     - at least 60 deg
+     - 63.4 deg
+     - ss_cold
+     - extracted core
+   * - Start-up of integrator and preamplifier, from either rail and from power-down
+     - at most 3 us
+     - 2.37 us
+     - ss_cold
+     - extracted core
+   * - Model against transistors, code at mid-scale (CAL_BYPASS)
+     - at most 1 LSB
+     - 0 LSB at every corner (real-valued codes within 0.10)
+     - all
+     - model and extracted core
+   * - Logic bench: failures, checks, unknown outputs after reset
+     - 0, at least 64, 0
+     - 0, 2852, 0
+     - one run
+     - RTL and model
+   * - Sequencer flow: setup slack, hold slack, violations
+     - at least 0 ns, 0 ns, 0
+     - 3.231 ns, 0.158 ns, 0
+     - slow, fast
+     - routed layout
+   * - Gain error before trim (CAL_BYPASS, code 12), printed
+     - none
+     - +22.6 %FS, -22.7 %FS (tt -1.2)
+     - ss_cold, ff_hot
+     - extracted core
+   * - Warm wake-up with KEEP to a full-scale code (stretch)
+     - at most 12 us
+     - 11.25 us
+     - ff_hot
+     - extracted core
+
+The project's own rows are given in the table below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 26 12 12
+
+   * - Row
+     - Limit
+     - Result
+     - Corner
+     - Netlist
+   * - RC at code 31 of a low-RC part at -40 C
+     - at least 4.0 us
+     - 4.047 us
+     - ff_hot at -40 C
+     - extracted core
+   * - RC at code 0 of a high-RC part at 85 C
+     - at most 4.0 us
+     - 3.902 us
+     - ss_cold at 85 C
+     - extracted core
+   * - IBIAS current against the 10 uA reference, end of the wake phase
+     - 0.95 to 1.05
+     - 0.993
+     - ss_cold
+     - extracted core
+   * - IBIAS pin below VDDA
+     - at least 0.3 V
+     - 0.786 V
+     - ss_cold
+     - extracted core
+   * - First against second code after a CAL_BYPASS wake-up at 0.6 V
+     - at most 1 LSB
+     - 0 LSB
+     - every corner
+     - extracted core
+   * - Landing window of the calibration with the offset term, low edge
+     - at least -2 %
+     - -1.87 % (tt -1.64, ff_hot -1.04)
+     - ss_cold
+     - model
+   * - Landing window of the calibration with the offset term, high edge
+     - at most 2 %
+     - +1.71 % (tt +1.45, ff_hot +1.56)
+     - ss_cold
+     - model
+   * - Largest bank step, 30 MIM mismatch samples, 3 sigma (stretch)
+     - at most 2 %
+     - 1.989 %
+     - tt
+     - extracted core
+   * - Noise of an input-resistor segment against 4kTR
+     - 0.9 to 1.1
+     - 1.00
+     - every corner
+     - kit model
+   * - Decision noise as an rms gain term of the calibration (stretch)
+     - at most 0.033 %
+     - 0.40 % (tt 0.33, ss_cold 0.26), missed
+     - ff_hot
+     - schematic comparator, extracted core
+
+The trim landed at code 13 at tt, 3 at ss_cold and 26 at ff_hot on the
+convert bench. Every row of the specification is met. The decision noise
+row is a stretch row of the project that holds the plan's budget, and it
+is missed by a factor of ten (section 6).
 
 The gain error before and after trim at each corner is shown below (convert
 bench, extracted core, same run). Before trim the nominal code 12 is used
@@ -269,7 +440,63 @@ CAL_BYPASS wake-up and conversion at mid-scale, and the model's code at the
 nominal code must agree with it within 1 LSB. The figures are given in the
 table below (model bench, same run).
 
-@@TABLE_LINEARITY@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - INL (limit 1 LSB)
+     - 0.072 LSB
+     - 0.049 LSB
+     - 0.066 LSB
+   * - DNL (limit 0.5 LSB)
+     - 0.051 LSB
+     - 0.054 LSB
+     - 0.060 LSB
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+   * - OTA DC gain (block run)
+     - 2214
+     - 2124
+     - 1887
+   * - Mid-scale code, transistors / model (CAL_BYPASS, code 12)
+     - 126 / 126
+     - 157 / 157
+     - 99 / 99
+   * - Mid-scale real-valued code, difference
+     - 0.06
+     - 0.10
+     - 0.01
+   * - Landing code of the model's search
+     - 12
+     - 3
+     - 26
+   * - Gain error after trim, model
+     - -1.09 %
+     - -0.76 %
+     - +0.30 %
+   * - Landing window, search alone
+     - -1.15 to +0.96 %
+     - -1.38 to +1.23 %
+     - -0.56 to +1.07 %
+   * - Landing window with the offset term (project rows)
+     - -1.64 to +1.45 %
+     - -1.87 to +1.71 %
+     - -1.04 to +1.56 %
+
+The INL is mostly the 1/16 LSB resolution of the ramp and the bow of the
+OTA's finite gain (64/A, 0.03 LSB). At tt the model's search lands at code
+12 where the transistors land at 13. On the convert bench the calibration
+ramp at code 13 crosses 129.51 clock periods after its start, 0.01 periods
+from the last kept crossing, so the part sits on the edge between the two
+codes, and both results lie in the window. The window scales every RC of the corner by
+0.96 to 1.04, so it holds every landing code that a part near the corner
+can reach, and adds the offset row's 3-sigma term (0.62 LSB, at 0.2 % of
+gain per mV) at each edge.
 
 The transfer curve at tt with its DNL and INL is shown below (model, same
 run).
@@ -285,13 +512,13 @@ error at 0.2 % of gain per mV.
 
 The random offset at the converter input was run on the offset bench, with
 the comparator and sampler over 30 fixed-seed mismatch samples at tt and a
-bench ramp in place of the integrator. It reads @@OFFSET@@ LSB at 3 sigma
+bench ramp in place of the integrator. It reads -0.62 to +0.51 LSB at 3 sigma
 about the mean (limit +-4 LSB, schematic, same run). At 0.2 % of gain per
 mV this is a gain term of +-0.48 % at 3 sigma, which the landing window of
 section 5 includes.
 
 Mismatch of the MIM bank was run on the bankstep bench over 30 samples at
-tt. The largest step of one side's bank reads @@BANKSTEP@@ % of its centre
+tt. The largest step of one side's bank reads 1.989 % of its centre
 capacitance at 3 sigma (stretch row, at most 2 %, extracted core, same
 run). The kit's models give MIM mismatch as 0.47 % um over the square root
 of the area, which is six times below the 2.8 % that the plan assumed. With
@@ -308,14 +535,52 @@ bench refers every term to the converter input at the state in which it is
 sampled, as given in the table below (noise bench, schematic sampler and
 comparator, extracted integrator core, same run).
 
-@@TABLE_NOISE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Term, uV rms at the converter input
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Hold kT/C (2 x 2 pF through 10 kOhm)
+     - 65
+     - 52
+     - 75
+   * - Auto-zero sample of the preamplifier inputs, to 100 GHz
+     - 1578
+     - 1176
+     - 1878
+   * - The same, to 1 GHz (lower bound)
+     - 869
+     - 538
+     - 1068
+   * - Preamplifier while comparing
+     - 501
+     - 491
+     - 621
+   * - Integrator resistors and OTA over 128 periods
+     - 207
+     - 196
+     - 234
+   * - Sum of squares
+     - 1670
+     - 1291
+     - 1993
+   * - Gain term of the calibration, rms
+     - 0.33 %
+     - 0.26 %
+     - 0.40 %
+   * - Single conversion, rms
+     - 0.43 LSB
+     - 0.33 LSB
+     - 0.51 LSB
 
 The auto-zero sample of the preamplifier inputs dominates. It is referred
 to the input through the coupling network, which passes only a quarter of
 the held difference to those inputs. The total is about ten times the
 0.15 mV that the plan budgeted. It gives a random gain term of
-@@NOISE_GAIN@@ % rms in the calibration, which widens the landing window by
-about three times that at 3 sigma, and @@NOISE_LSB@@ LSB rms on a single
+0.26 to 0.40 % rms in the calibration, which widens the landing window by
+about three times that at 3 sigma, and 0.33 to 0.51 LSB rms on a single
 conversion. This is an open item of this release (signoff/pending,
 decision_noise). The poly resistors do make their thermal noise in .noise
 (ratio to 4kTR of 1.00 at every corner).
@@ -332,7 +597,7 @@ every bit share one centroid. The input pair and the other pairs are
 interdigitated AABBBBAA with shorted dummies, and the input and sense
 resistors are interdigitated straight strips with dummies. The core's own
 configuration (signoff/lumtick_core.toml) requires zero DRC errors, an LVS
-match and the trim span on the extracted netlist, and @@CORE_VERDICT@@.
+match and the trim span on the extracted netlist, and the same CI run ended in SIGNOFF PASS for it.
 
 .. image:: plots/lt_core_layout.png
 
@@ -347,7 +612,63 @@ signoff/lumtick_core.toml, with DRC, LVS and its trim span. CI
 final line of SIGNOFF PASS is signed off. The benches are listed in the
 table below with the CPU time of one run in the same CI run.
 
-@@TABLE_BENCHES@@
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Runs
+     - Time of one run
+   * - convert
+     - whole converter, sequencer in d_cosim: cold wake-up, search, conversions at 0.2, 0.6 and 1.0 V, CAL_BYPASS and KEEP wake-ups
+     - 3 corners
+     - 20.6 to 21.3 min
+   * - current
+     - one conversion with the sequencer as 240 kit cells
+     - tt
+     - 16.1 min
+   * - wakecode
+     - CAL_BYPASS wake-up from power-down and two conversions
+     - 3 corners
+     - 6.5 to 6.9 min
+   * - model
+     - four block decks (two at a time), the Icarus model and one transistor conversion at mid-scale
+     - 3 corners
+     - 2.4 to 3.4 min (222 to 279 s of deck CPU)
+   * - startup
+     - three starts of integrator and preamplifier
+     - 3 corners
+     - 2.3 to 2.8 min
+   * - powerdown
+     - transient with EN low
+     - 3 corners
+     - 2.3 to 2.7 min
+   * - flow
+     - OpenROAD flow of the sequencer
+     - once
+     - 2.6 min
+   * - offset
+     - comparator and sampler with a bench ramp
+     - 30 samples
+     - 0.2 to 0.25 min
+   * - bankstep
+     - bank capacitance at 32 codes
+     - 30 samples
+     - 0.1 to 0.2 min
+   * - opbias, trim, stability, noise
+     - short DC, AC and .noise runs
+     - 3 corners (trim 5)
+     - 0.5 min at most
+   * - logic
+     - nine Icarus testbenches around the model
+     - once
+     - 3 s
+
+The whole run took 1,634 s of wall time on 8 cores and 157 CPU minutes of
+tools, as printed by ``.ci/run``, of which the planted faults took 297 s of
+wall time. The times above run from the start to the end of each run's own
+folder, one ngspice thread each, with about eight runs at once, so they
+bound the CPU time of each run.
 
 The sequencer is checked by nine self-checking Icarus testbenches around
 the real-number model with typed-in design values (the logic bench), on
@@ -369,9 +690,9 @@ Four planted faults are applied to a copy of the project in every
      - trim_step (17.8 %)
    * - ota_sinks_diode_connected
      - the gates of the OTA's output-stage sinks drawn to their drains, so
-       the OTA still biases with a DC gain of 31 to 36 and a swing of 0.47
-       to 1.16 V
-     - the model's INL (78.6 LSB at tt, model bench)
+       the OTA still biases with a DC gain of 32 to 38 and an output range
+       of about 0.5 to 1.1 V
+     - the model's INL (78.6, 114 and 96 LSB at tt, ss_cold and ff_hot)
    * - layout_bank_plates_on_wrong_track
      - a bank plate strap drawn on the wrong track, shorting vgp and vgn
      - LVS of the core
@@ -381,8 +702,8 @@ Four planted faults are applied to a copy of the project in every
      - the logic bench (tb_commit_edge)
 
 The OTA fault was meant to cut the gain below 25. The miswire that keeps
-the OTA biased gives 31 to 36, and the INL row fails by far, because the
-swing falls too and the top 78 codes go missing.
+the OTA biased gives 32 to 38, and the INL row fails by far, because the
+output range shrinks too and the top 78 to 114 codes go missing.
 
 9. Integration notes
 ====================

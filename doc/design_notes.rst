@@ -1042,3 +1042,48 @@ every testbench has compiled and printed its result, so a failed check is
 only the failures figure. A testbench that does not compile or report still
 fails the bench. ``make rtl-test`` runs without the flag and still fails on
 any failed check.
+
+15. OTA fault above a gain of 25
+================================
+
+The OTA fault must keep the OTA biased with its gain below 25, so that it
+fails the model's INL row as a bow of about 64/A LSB. Single miswires of
+the OTA were tried on the schematic core at tt, in a scratch deck that
+reads the integrator's DC gain from the references at 1 mHz with both
+references at VCM, and none gave both. The results are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miswire
+     - DC gain
+     - Operating point
+   * - none
+     - 2169
+     - outputs at 0.799 V
+   * - output sinks xmo7, xmo8 with the gate on their drains
+     - 34 (31 at ss_cold, 36 at ff_hot)
+     - outputs at 0.796 V
+   * - first-stage loads xmo3, xmo4 with the gate on their drains
+     - 80
+     - outputs at 0.707 V
+   * - tail xmot with the gate on its drain
+     - 153
+     - outputs at 0.654 V
+   * - output sinks with the gate on d1, d2
+     - 4185
+     - outputs at 0.795 V
+   * - output sinks with the gate on the virtual grounds
+     - 1973 to 2088
+     - outputs at 0.796 V
+   * - bleeders xmo9, xmo10 with the gate on their drains
+     - 1.8
+     - outputs at 1.72 V, not biased
+
+The planted fault is the first of these. On the extracted core the model
+bench's block runs read a gain of 32 to 38 and an output range of about
+0.5 to 1.1 V, so the ramp clips before full scale and the INL row fails by
+78 to 114 LSB (CI run of commit 42b7162). The fault is caught, but not as
+the bow that the plan describes, and the gain is not below 25. It stands
+as an open item in signoff/pending.

@@ -22,7 +22,7 @@ lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, b
 
 ## 1 Key parameters
 
-The table below gives each row of the specification, and the project's own rows, with its result from one run: `signoff run` inside `.ci/run` on commit 1e46b7f, in a fresh clone. The run on commit 9f88028, which changed only comments and documents, gave the same figures. The integrator core (OTA, CMFB, input and reset resistors, both MIM banks) is simulated as its extracted layout (capacitance only) in every bench that contains it. The other blocks are transistor-level schematics with junction areas and estimated wire loads, so a row reads "extracted core" where its bench contains the core and "schematic" where it does not. No figure comes from the model, which is not built yet. Each row gives its worst value over the corners that it is judged at (tt 1.8 V 25 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C).
+The table below gives each row of the specification, and the project's own rows, with its result from one run: `signoff run` inside `.ci/run` on commit 42b7162, in a fresh clone, which ended in SIGNOFF PASS for both configurations. The integrator core (OTA, CMFB, input and reset resistors, both MIM banks) is simulated as its extracted layout (capacitance only) in every bench that contains it. The other blocks are transistor-level schematics with junction areas and estimated wire loads, so a row reads "extracted core" where its bench contains the core, "schematic" where it does not, and "model" where the figure comes from the real-number model. Each row gives its worst value over the corners that it is judged at (tt 1.8 V 25 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C). The datasheet (doc/datasheet.rst) gives the same figures with their operating conditions.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -31,8 +31,10 @@ The table below gives each row of the specification, and the project's own rows,
 | Gain error before trim (CAL_BYPASS, code 12) | printed | +22.6 %FS, -22.7 %FS (tt -1.2) | ss_cold, ff_hot | extracted core | printed |
 | Offset, 30 mismatch samples | within +-4 LSB at 3 sigma | -0.62 to +0.51 LSB | tt | schematic | met |
 | Enable to first valid code at mid-scale | at most 45 us | 33.3 us | ss_cold | extracted core | met |
-| Supply current while converting, logic included | at most 0.75 mA | 0.350 mA | tt | extracted core | met |
+| Supply current while converting, logic included | at most 0.75 mA | 0.349 mA | tt | extracted core | met |
 | Power-down current of VDDA | at most 1 uA | 0.168 uA | ff_hot | extracted core | met |
+| INL over a full input ramp | at most 1 LSB (stretch 0.5) | 0.072 LSB (ss_cold 0.049, ff_hot 0.066) | tt | model | met |
+| DNL over a full input ramp | at most 0.5 LSB | 0.060 LSB | ff_hot | model | met |
 | Trim span each side of the centre RC | at least 30 % | 30.58 % | ff_hot | extracted core | met |
 | Largest trim step | at most 2 % | 1.976 % | ss_cold | extracted core | met |
 | Code error of trimmed conversions at 0.2, 0.6, 1.0 V | at most 6 LSB | 2.4 LSB (tt 1.6) | ss_cold | extracted core | met |
@@ -40,29 +42,36 @@ The table below gives each row of the specification, and the project's own rows,
 | CMFB phase margin, integrating and in reset | at least 45 deg | 70.1 deg | ff_hot | extracted core | met |
 | Preamplifier phase margin in auto-zero | at least 60 deg | 63.4 deg | ss_cold | extracted core | met |
 | Start-up of integrator and preamplifier, from either rail and from power-down | at most 3 us | 2.37 us | ss_cold | extracted core | met |
+| Model against transistors, code at mid-scale (CAL_BYPASS) | at most 1 LSB | 0 LSB (real-valued codes within 0.10) | every corner | model and extracted core | met |
+| Sequencer testbenches around the model (failures, checks, unknown outputs after reset) | 0, at least 64, 0 | 0, 2852, 0 | one run | RTL | met |
+| Sequencer flow: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | 3.231 ns, 0.158 ns, 0 | slow, fast | routed layout | met |
 | Warm wake-up to a full-scale code (stretch) | at most 12 us | 11.25 us (code 254 at ss_cold, 255 elsewhere) | ff_hot | extracted core | met |
-| Sequencer testbenches (failures, checks, unknown outputs after reset) | 0, at least 64, 0 | 0, 2802, 0 | one run | RTL | met, around a behavioural model of the analog path |
 | RC at code 31, low-RC part at -40 C (project row) | at least 4.0 us | 4.047 us | ff_hot at -40 C | extracted core | met |
 | RC at code 0, high-RC part at 85 C (project row) | at most 4.0 us | 3.902 us | ss_cold at 85 C | extracted core | met |
 | IBIAS current against the 10 uA reference (project row) | 0.95 to 1.05 | 0.993 | ss_cold | extracted core | met |
 | IBIAS pin below VDDA (project row) | at least 0.3 V | 0.786 V | ss_cold | extracted core | met |
 | First against second code after a CAL_BYPASS wake-up at 0.6 V (project row) | at most 1 LSB | 0 LSB | every corner | extracted core | met |
+| Landing window with the offset term, low and high edge (project rows) | within +-2 % | -1.87 %, +1.71 % (tt -1.64 to +1.45, ff_hot -1.04 to +1.56) | ss_cold | model | met |
 | Largest bank step, 30 MIM mismatch samples (project stretch row) | at most 2 % at 3 sigma | 1.989 % | tt | extracted core | met, see below |
+| Noise of an input-resistor segment against 4kTR (project row) | 0.9 to 1.1 | 1.00 | every corner | kit model | met |
+| Decision noise as an rms gain term of the calibration (project stretch row) | at most 0.033 % | 0.40 % (tt 0.33, ss_cold 0.26) | ff_hot | extracted core | missed, open in signoff/pending |
 | Trim span of the drawn core alone (core configuration) | at least 30 % | 30.58 % | ff_hot | extracted core | met, with zero DRC errors and an LVS match |
-| INL, DNL and agreement on the model | 1 LSB, 0.5 LSB, 1 LSB | not measured | | | open, the model is not built yet |
-| Sequencer flow: worst setup and hold slack at the slow and fast corners with a 5 % derate, routing, antenna and open-net violations | at least 0 ns, at least 0 ns, 0 | 2.696 ns, 0.159 ns, 0 | slow (setup), fast (hold) | routed layout | met |
 
-The trim landed at code 13 at tt, 3 at ss_cold and 26 at ff_hot. The offset row comes from the offset bench alone, with a bench ramp in place of the integrator, so the decision noise is not in it. ngspice devices are silent in transient, and the noise estimate from .noise is not made yet.
+The trim landed at code 13 at tt, 3 at ss_cold and 26 at ff_hot on the convert bench. The model's own search lands at 12 at tt, because the calibration ramp at code 13 crosses 129.51 periods after its start on the convert bench, 0.01 periods from the last kept crossing, and at 3 and 26 elsewhere. The landing window scales every RC of a corner by 0.96 to 1.04 in the model and adds the offset row's 3-sigma term (0.48 % of gain) at each edge. It first read +2.12 % at ss_cold, and the low-code threshold was moved half a period earlier (design notes, note 8.6).
 
-The drawn core measures 449 x 235 um (105,332 um2) and adds 4.36 pF of wiring capacitance in all (core configuration, same run). Its layout is shown below, the MIM array at the left with its dummy ring, then the input and sense resistors, the compensation and plate capacitors, and the MOS row under its channel of tracks.
+The planted faults (bank bit miswired, OTA output sinks diode-connected, bank plates on the wrong track in the layout, valid flag set with the code write) are each caught in the same run. In the OTA fault's copy the block runs read a DC gain of 32 to 38 over the corners, not below 25 as the plan asked, and an output range of about 0.5 to 1.1 V, so the ramp clips and the model's INL reads 78.6, 114 and 96 LSB at tt, ss_cold and ff_hot, with as many missing codes.
+
+The decision noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is 1.29 to 1.99 mV rms at the converter input (noise bench, same run), about ten times the plan's budget, and the auto-zero sample of the preamplifier inputs dominates (design notes, section 12). It gives a random gain term of 0.26 to 0.40 % rms in the calibration and 0.33 to 0.51 LSB rms on a single conversion. This is the open item of this release.
+
+The drawn core measures 449 x 235 um (105,332 um2) and adds 4.36 pF of wiring capacitance in all (core configuration). Its layout is shown below, the MIM array at the left with its dummy ring, then the input and sense resistors, the compensation and plate capacitors, and the MOS row under its channel of tracks.
 
 ![Layout of the integrator core](doc/plots/lt_core_layout.png)
 
-The landing window of the search, as gain error after trim with the offset row's 3-sigma term, is -1.64 to +1.46 % at tt, -1.88 to +1.71 % at ss_cold and -1.05 to +1.60 % at ff_hot (design notes, section 8.1, schematic core, before the resistor cut of section 9.1). Six mismatch samples of the whole converter at tt (`make mismatch`, extracted core) read -1.03 to +1.15 % after trim, all inside that window (design notes, section 10). The kit's simulated MIM mismatch is six times smaller than the figure that the plan used, so the bank-step row reads 1.989 %, while the plan's figure gives about 2.07 % at 3 sigma (design notes, section 8.5).
+Six mismatch samples of the whole converter at tt (`make mismatch`, extracted core, on the sequencer before the low-code change, which does not act at tt) read -1.03 to +1.15 % after trim, inside the model's window at tt (design notes, section 10). The kit's simulated MIM mismatch is six times smaller than the figure that the plan used, so the bank-step row reads 1.989 %, while the plan's figure gives about 2.07 % at 3 sigma (design notes, section 8.5).
 
-The short benches were also run at fifteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9). Before the repairs of this release the start-up missed 3 us at fs_cold (3.02 us) and the code range missed the RC target for fast MOS with high RC at 85 C (4.037 us at code 0). After them no crossing misses a limit. The worst crossing figures are a start-up of 2.61 us, an integrator margin of 64.5 deg and a power-down current of 0.51 uA (fs at 85 C and 1.62 V).
+The short benches were also run at fifteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9), before the model and the low-code change. No crossing missed a limit. The worst crossing figures are a start-up of 2.61 us, an integrator margin of 64.5 deg and a power-down current of 0.51 uA (fs at 85 C and 1.62 V). The model bench at two crossings gave a landing window of -1.88 to +1.78 % for fast MOS with high RC at -40 C (note 8.6).
 
-Rows marked open are listed with their reasons in `signoff/pending`, which CI prints.
+Open items are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## 2 Ports
 
@@ -130,20 +139,27 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI runs `make test` from `.ci/run`. For commit 1e46b7f it took 1,330 s of wall time on 8 cores in a fresh clone, and for commit 9f88028 1,086 s with 111 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes. Both ended in SIGNOFF OPEN for the converter (only the model and flow rows open) and SIGNOFF PASS for the drawn core. The time of each bench is given below, taken from the start and end of every ngspice run of the run on commit 1e46b7f. Each run has one thread and the machine ran about eight at once, so these times bound the CPU time of each run.
+CI runs `make test` from `.ci/run`. For commit 42b7162 it took 1,634 s of wall time on 8 cores in a fresh clone, with 157 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run.
 
 | Bench | Runs | Time of one run | Time of all runs |
 |---|---|---|---|
-| convert (wake-up, search, conversions, sequencer in d_cosim) | 3 corners | 19 to 21 min | 59.7 min |
-| current (one conversion, sequencer as 246 kit cells) | tt | 16.3 min | 16.3 min |
-| wakecode | 3 corners | 6 to 7 min | 19.6 min |
-| startup (three starts) | 3 corners | 2.8 min at most | 8.2 min |
-| powerdown | 3 corners | 2.8 min at most | 8.1 min |
-| offset | 30 samples | 0.3 min at most | 7.2 min |
-| bankstep | 30 samples | 0.2 min at most | 4.6 min |
-| opbias | 3 corners | 0.9 min at most | 2.2 min |
-| trim | 3 corners and 2 temperatures | 0.5 min at most | 2.0 min |
-| stability | 3 corners | 0.4 min at most | 1.1 min |
-| bank fault (trim at 3 corners) and core configuration (DRC, LVS, extraction, trim, layout fault) | | | about 2 min |
+| convert (wake-up, search, conversions, sequencer in d_cosim) | 3 corners | 20.6 to 21.3 min | 63.2 min |
+| current (one conversion, sequencer as 240 kit cells) | tt | 16.1 min | 16.1 min |
+| wakecode | 3 corners | 6.5 to 6.9 min | 20.1 min |
+| model (four block decks, the Icarus model, one mid-scale conversion) | 3 corners | 2.4 to 3.4 min (222 to 279 s of deck CPU) | 8.8 min |
+| startup (three starts) | 3 corners | 2.3 to 2.8 min | 7.8 min |
+| powerdown | 3 corners | 2.3 to 2.7 min | 7.4 min |
+| offset | 30 samples | 0.2 to 0.25 min | 6.5 min |
+| bankstep | 30 samples | 0.1 to 0.2 min | 4.5 min |
+| flow (OpenROAD, slow and fast corners) | once | 2.6 min | 2.6 min |
+| trim | 3 corners and 2 temperatures | 0.3 to 0.5 min | 2.0 min |
+| opbias | 3 corners | 0.5 min | 1.4 min |
+| stability | 3 corners | 0.4 min | 1.2 min |
+| noise | 3 corners | 0.2 to 0.3 min | 0.6 min |
+| logic (nine Icarus testbenches) | once | 3 s | 3 s |
+| planted faults (trim, model and logic benches in copies) | | | 297 s of wall time |
+| core configuration (DRC, LVS, extraction, trim, layout fault) | | | about 1 min |
 
-The whole run adds up to about 131 minutes of runs by those times and 111 CPU minutes by the count of the second run, so a machine with 2 cores is estimated at 60 to 70 minutes, inside CI's limit. The convert and current benches set the wall time. Outside CI, `make crossings` runs about 120 CPU minutes and `make mismatch` about 140.
+From the CPU time, a machine with 2 cores is estimated at about 80 minutes, well past the 30-minute aim, which holds only on 8 cores. The convert and current benches set the wall time, and the convert bench alone is about 21 minutes a corner.
+
+Outside CI, `make crossings` runs about 120 CPU minutes and `make mismatch` about 140.
