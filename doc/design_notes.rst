@@ -729,6 +729,10 @@ found no routing DRC, antenna or unrouted net. Two bench runs and one
      - 4.361 ns
      - 0.159 ns
 
+The CI run of commit 42b7162, on the sequencer after the low-code change of
+note 8.6, gave 3.231 ns of setup and 0.648 ns of hold slack at slow, 4.528
+ns and 0.158 ns at fast, and no violation.
+
 One run took 145 to 157 s of user and about 15 s of system CPU time (2.7 to
 2.9 CPU minutes). Pin access in global routing takes about 40 s of it and
 detailed routing about 50 s.
@@ -1087,3 +1091,17 @@ bench's block runs read a gain of 32 to 38 and an output range of about
 78 to 114 LSB (CI run of commit 42b7162). The fault is caught, but not as
 the bow that the plan describes, and the gain is not below 25. It stands
 as an open item in signoff/pending.
+
+16. Model bench stopped by the OTA fault
+========================================
+
+The first run of the OTA fault on the model bench stopped with an error,
+which is no catch. With the fault the ramp no longer reaches 1.0 V of held
+input before the conversion's timeout, so the model's real-valued code at
+1.0 V was NaN, and the strict reader of the model's records refused it. A
+ramp that times out is a result, not a failed run, so the reader now takes
+NaN in a real-valued code field only, the gain figures that need it are
+left out (their rows then read as not measured), and the INL and DNL come
+from the integer codes as before. Two pytest cases cover the timed-out
+point and a NaN elsewhere, which still fails.
+
