@@ -122,8 +122,8 @@ module lt_sequencer #(
     assign code         = (code_raw > count_t'(255)) ? 8'd255 : code_raw[7:0];
 
     // Trial codes below CAL_LOW_CODES are where a slow, high-RC part lands.
-    // Its ramp starts later against the clock and its step is the coarsest,
-    // so those codes keep one more count to centre the residual on that step.
+    // Every trial code keeps the same count, and the low codes get their
+    // later edge from the ramp's release (integrator reset, below).
     assign low_trial = trial < CAL_LOW_CODES;
     assign threshold = THRESHOLD;
 
