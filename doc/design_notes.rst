@@ -819,6 +819,16 @@ random gain term of 0.26 to 0.40 % rms in the calibration (0.8 to 1.2 % at
 term, so a part whose crossing lies near the threshold can land one code
 either way, and the landing window grows by the noise term at each edge.
 
+The bench itself failed twice on the way. Its first figures read every
+term from the first .noise run, because ngspice numbers its noise plots in
+the order of the runs and the deck switched to noise1 and noise2 each time.
+The resistor check then read 0.34 of 4kTR, which gave it away, and the deck
+now names each run's own plots. At ss_cold the coupling transient then
+stalled for over ten minutes on the 1 GH loop-break inductors and 1 F
+capacitors of the open preamplifier, which the other runs need. The deck
+now alters them to a short and 1 fF before the transient, and the bench
+takes under 0.3 min a corner.
+
 The comparator was not changed in this release. Scaling Cc and Cr by four
 lowers the term by about half, because the auto-zero noise falls with the
 square root of the inputs' capacitance while the coupling loss improves.
