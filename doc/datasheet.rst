@@ -668,7 +668,9 @@ The whole run took 1,634 s of wall time on 8 cores and 157 CPU minutes of
 tools, as printed by ``.ci/run``, of which the planted faults took 297 s of
 wall time. The times above run from the start to the end of each run's own
 folder, one ngspice thread each, with about eight runs at once, so they
-bound the CPU time of each run.
+bound the CPU time of each run. A second CI run on commit 94ce001, which
+changed only documents, comments and the list of open items, gave the same
+figures and verdicts in 2,188 s of wall time with 209 CPU minutes.
 
 The sequencer is checked by nine self-checking Icarus testbenches around
 the real-number model with typed-in design values (the logic bench), on

@@ -139,7 +139,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI runs `make test` from `.ci/run`. For commit 42b7162 it took 1,634 s of wall time on 8 cores in a fresh clone, with 157 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run.
+CI runs `make test` from `.ci/run`. For commit 42b7162 it took 1,634 s of wall time on 8 cores in a fresh clone, with 157 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. A second run, on commit 94ce001, which changed only documents, comments and signoff/pending, gave the same figures and verdicts in 2,188 s of wall time with 209 CPU minutes, its runs taking longer on the same machine (convert 30 to 32 minutes a corner). The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run.
 
 | Bench | Runs | Time of one run | Time of all runs |
 |---|---|---|---|
