@@ -140,10 +140,11 @@ F+ 4+ F+ 2+ F+ 4+ F- 4- F- 2- F- 4- F-
 TOP_BUSES = ["b4p", "b3p", "b2p", "b1p", "b0p", "b4n", "b3n", "b2n", "b1n",
              "b0n", "op", "on"]
 
-# Input resistors: an chain (n) and ap chain (p) alternate, dummies at both
-# edges. Sense resistors likewise, op chain and on chain.
-INPUT_ORDER = ["dummy"] + ["n", "p"] * (4 * INPUT_SPLIT) + ["dummy"]
-SENSE_ORDER = ["dummy"] + ["p", "n"] * (4 * SENSE_SPLIT) + ["dummy"]
+# Input resistors: an chain (n) and ap chain (p) in n p p n groups, so both
+# chains share one centroid, dummies at both edges. Sense resistors likewise,
+# op chain and on chain.
+INPUT_ORDER = ["dummy"] + ["n", "p", "p", "n"] * (2 * INPUT_SPLIT) + ["dummy"]
+SENSE_ORDER = ["dummy"] + ["p", "n", "n", "p"] * (2 * SENSE_SPLIT) + ["dummy"]
 
 PORTS = ("an ap vgp vgn op on oap oan qp qn b4p b3p b2p b1p b0p b4n b3n b2n "
          "b1n b0n vcm vcmb ibota ibcm en enb vdda vss").split()
