@@ -28,8 +28,9 @@ off regular device or has no DC path in power-down.
 The OTA tail ran at 0.23 V of drain-source voltage against 0.70 V on its
 reference diode, so the mirror did not copy its current. The mirrors now
 have L = 2 um and the CMFB pair runs at the current density of the OTA
-pair. The error at the operating point fell to 0.2 mV (an operating-point
-deck of the integrator at tt, schematic).
+pair. An operating point of the integrator level at code 12, tt, schematic
+core, now reads -1.2 mV. The 0.2 mV first recorded here could not be
+reproduced. The extracted core read 16.8 mV until note 7.10.
 
 1.3 Start-up deadlock in reset
 ------------------------------
@@ -379,6 +380,28 @@ The start-up at tt takes 1.89 us on the extracted core against 1.39 us on the
 schematic, within the 3 us limit. Removing the wiring capacitance of one
 group of nets at a time moved it by less than 0.02 us, and scaling all wiring
 capacitance to 51 % gave 1.79 us. The rest of the difference was not traced.
+
+7.10 Common-mode error of 16.8 mV on the extracted core
+-------------------------------------------------------
+
+The output common mode of the extracted core sat 16.8 mV above VCM at tt
+(0.8168 V, an operating point of the integrator level at code 12 with the
+bench bias chain), against -1.2 mV on the schematic and the 10 mV of the
+CMFB budget (lumtick design budgets, section 3). At 1.62 V and 85 C it was
+13 to 22 mV over the process corners, which took the same amount from the
+top of the output swing. The layout drew the CMFB diodes xmc3 and xmc4 as
+four fingers of 2.5 um and the OTA loads xmo3 and xmo4 that they mirror as
+four fingers of 5.5 um. The kit bins its LVT PMOS models by finger width
+(1 to 3 um and 5 to 7 um fall in different bins), so the 2.2 ratio of the
+mirror was not copied, and the CMFB error amplifier, with a gain of about
+2 on its diode loads, let the difference stand. Splitting the schematic's
+devices into the same fingers gave 17.4 mV, which confirmed the cause.
+The diodes are now drawn as two fingers of 5.0 um, in the bin of the
+loads. The extracted core then reads 1.5 mV at tt, and 0.7 to 2.9 mV at
+1.62 V and 85 C at tt, ss, ff and fs with their passives, where the OTA's
+incremental gain at 1 V of output difference rose by 5 to 13 % (930 at
+tt, 686 at fs). These are operating-point and AC runs of the integrator
+level, not sign-off benches.
 
 8. Calibration window and benches
 =================================

@@ -51,8 +51,11 @@ MOS = {
     "xmct":  (20.0,  2.0,  4),
     "xmc1":  (10.0,  0.5,  4),
     "xmc2":  (10.0,  0.5,  4),
-    "xmc3":  (10.0,  1.0,  4),
-    "xmc4":  (10.0,  1.0,  4),
+    # Diodes in 5 um fingers, the model bin of the 5.5 um OTA load fingers
+    # that they mirror. In 2.5 um fingers the mirror ratio moved and the
+    # output common mode sat 17 mV high.
+    "xmc3":  (10.0,  1.0,  2),
+    "xmc4":  (10.0,  1.0,  2),
     # Plate-level buffer
     "xmf1":  (10.0,  0.5,  4),
     "xmf2":  (10.0,  0.5,  4),
