@@ -107,7 +107,6 @@ module lt_sequencer #(
     logic   crossed;
     logic   timed_out;
     logic   ramp_stop;
-    count_t threshold;
     logic   low_trial;
     logic   bit_kept;
     logic [7:0] code;
@@ -118,14 +117,13 @@ module lt_sequencer #(
     assign crossed      = sample_valid & cmp_sample;
     assign timed_out    = sample_valid & (code_raw >= timeout);
     assign ramp_stop    = (phase == RAMP) & (crossed | timed_out);
-    assign bit_kept     = crossed & (code_raw <= threshold);
+    assign bit_kept     = crossed & (code_raw <= THRESHOLD);
     assign code         = (code_raw > count_t'(255)) ? 8'd255 : code_raw[7:0];
 
     // Trial codes below CAL_LOW_CODES are where a slow, high-RC part lands.
     // Every trial code keeps the same count, and the low codes get their
     // later edge from the ramp's release (integrator reset, below).
     assign low_trial = trial < CAL_LOW_CODES;
-    assign threshold = THRESHOLD;
 
     // ------------------------------------------------------------------------
     // Phase machine
