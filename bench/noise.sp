@@ -1,16 +1,12 @@
 * noise.sp   Decision noise estimated from .noise
 * ============================================================================
-* ngspice devices are silent in transient, so each term is taken from a .noise
-* run of its block at the state in which it is sampled, and the terms are
-* added as independent. Every term is referred to the held input difference,
-* where 1 V of input is 1 V of differential ramp.
-*   hold       sampler tracking VIN through 10 kOhm, integrated at the caps
-*   autozero   preamplifier in auto-zero, integrated at its floating inputs
-*   preamp     preamplifier opened at its auto-zero return, output noise
-*              over its low-frequency gain
-*   ramp       integrator output noise, weighted by 4 sin^2(pi f T) for the
-*              difference between the reset and the crossing at T
-* The ramp term is taken at mid-scale, T = 128 clock periods.
+* ngspice devices are silent in transient, so each term is a .noise run of
+* its block at the state in which it is sampled. The deck writes the spectra,
+* the capacitive weights and the coupling measures, and
+* bench/noise_figures.py refers them to the converter input and adds them.
+* The auto-zero term is the frozen charge of the floating preamplifier
+* inputs. Its spectrum needs the correlation between those inputs and the
+* plates, which .noise does not give, so the deck also runs the pairwise sums.
 
 .include $ROOT/spice/lt_integrator.spice
 .include $ROOT/spice/lt_bankswitch.spice
@@ -25,8 +21,8 @@
 * Supply, references and bias
 * ----------------------------------------------------------------------------
 vdda   vdda   0      {vdd}
-vrp    vrp_s  0      dc 0.8 ac 1
-vrn    vrn_s  0      dc 0.8
+vrp    vrp_s  0      dc 0.8 ac 0
+vrn    vrn_s  0      dc 0.8 ac 0
 rrp    vrp_s  vrefp  100
 rrn    vrn_s  vrefn  100
 rcm1   vrefp  vcm    100k
@@ -58,67 +54,114 @@ clp    op     0      250f
 cln    on     0      250f
 
 * ============================================================================
-* Sampler and comparator, tracking and in auto-zero
+* Sampler and comparator
 * ============================================================================
+* The control levels are altered from run to run. The ramp plates are driven
+* from one differential source through 100 Ohm, which stands for the
+* integrator's output in reset and keeps the bench's own noise at the
+* plates small.
 vlo    vlo_s  0      0.1
 rlo    vlo_s  vlo    1k
 vmd    vmid_s 0      0.6
 rmd    vmid_s vmid   1k
-vin    vin_s  0      dc 0.6 ac 1
+vin    vin_s  0      dc 0.6 ac 0
 rin    vin_s  vin    10k
 vtrk   trk    0      {vdd}
 vsel   sel    0      0
 vswp   swp    0      0
 vaz    az     0      {vdd}
 vclk   clk    0      0
-vsrp   srp    0      0.8
-vsrn   srn    0      0.8
-rsrp   srp    rp     1k
-rsrn   srn    rn     1k
+vrd    rd     0      dc 0 ac 0
+erp    rp_s   rpm    rd     0      0.5
+ern    rn_s   rnm    rd     0      -0.5
+vrpm   rpm    0      0.8
+vrnm   rnm    0      0.8
+rsrp   rp_s   rp     100
+rsrn   rn_s   rn     100
 xs     vin vmid vlo trk sel swp cp cn vdda 0 lt_sampler
-xc     cp cn rp rn az clk cout ibcmp en vdda 0 lt_comparator
+xc     cp cn rp rn az clk cout ibcmp en vdda 0 pom pomz pop popz
++      lt_comparator_core
 cwcp   cp     0      15f
 cwcn   cn     0      15f
 cout   cout   0      10f
 
-* ============================================================================
-* Preamplifier opened at its auto-zero return
-* ============================================================================
-* The inductors close the auto-zero loop at DC only, and the capacitors hold
-* the returns at AC ground or drive them from vpa. The inputs then follow vpa
-* through the closed switches.
-xbias2 ibias2 en     enb    ibota2 ibcm2  ibcmp2 vdda   0      lt_bias
-xib2   ibias2 vdda   bench_ibias
-vqrp   qrp    0      0.8
-vqrn   qrn    0      0.8
-xq     qcp qcn qrp qrn az clk qout ibcmp2 en vdda 0 qom qomz qop qopz lt_comparator_core
-vqcp   qcp    0      0.6
-vqcn   qcn    0      0.1
-cqout  qout   0      10f
-lqm    qom    qomz   1g
-lqp    qop    qopz   1g
-vpa    pa     0      dc 0 ac 1
-cqm    pa     qomz   1
-cqp    pb     qopz   1
-epb    pb     0      pa     0      -1
+* Auto-zero returns
+* A short while the preamplifier samples. For the comparing run they become
+* 1 GH, which leaves the returns floating at AC, so no charge reaches the
+* inputs through the switches, as with them open, while the operating point
+* stays the auto-zeroed one. With the switches turned off instead, only the
+* junctions hold the inputs, and they settle near 0.14 V with the
+* preamplifier off.
+lm     pom    pomz   1e-12
+lp     pop    popz   1e-12
+
+* Pairwise sums of the inputs and the plates
+bxc    sxc    0      v = v(xc.xp) - v(xc.xn) + v(cp) - v(cn)
+bxr    sxr    0      v = v(xc.xp) - v(xc.xn) + v(rp) - v(rn)
+bcr    scr    0      v = v(cp) - v(cn) + v(rp) - v(rn)
 
 * ============================================================================
-* Coupling of the held difference to the preamplifier inputs
+* Capacitive weights of the plates
 * ============================================================================
-* A copy of the comparator leaves auto-zero at 50 ns, and its held inputs then
-* step by 10 mV differential at 150 ns. The step at the floating preamplifier
-* inputs over the step at the held inputs refers their noise to the input.
+* A copy of the comparator with ideal plate drivers and its preamplifier
+* outputs held at AC ground, so that no Miller charge adds to the inputs.
+* The inductors leave the inputs floating at AC, as in the comparing run.
+xbias2 ibias2 en     enb    ibota2 ibcm2  ibcmp2 vdda   0      lt_bias
+xib2   ibias2 vdda   bench_ibias
+vwc    wc     0      dc 0 ac 0
+ewcp   wcp    wcpm   wc     0      0.5
+ewcn   wcn    wcnm   wc     0      -0.5
+vwcpm  wcpm   0      0.6
+vwcnm  wcnm   0      0.1
+vwr    wr     0      dc 0 ac 0
+ewrp   wrp    wrpm   wr     0      0.5
+ewrn   wrn    wrnm   wr     0      -0.5
+vwrpm  wrpm   0      0.8
+vwrnm  wrnm   0      0.8
+xw     wcp wcn wrp wrn az clk wout ibcmp2 en vdda 0 wom womz wop wopz
++      lt_comparator_core
+cwout  wout   0      10f
+lwm    wom    womz   1g
+lwp    wop    wopz   1g
+cwom   wom    0      1
+cwop   wop    0      1
+
+* ============================================================================
+* Coupling of the held input and of the ramp
+* ============================================================================
+* Two copies hold +5 and -5 mV against VLO and go through the conversion's
+* order (sampler open, auto-zero open, swap), then the ramp plates of both
+* step by 5 mV. Their difference leaves out what the switches inject.
 xbias3 ibias3 en     enb    ibota3 ibcm3  ibcmp3 vdda   0      lt_bias
 xib3   ibias3 vdda   bench_ibias
-vkaz   kaz    0      pwl(0 {vdd} 50n {vdd} 51n 0)
-vkcp   kcp_s  0      pwl(0 0.6 150n 0.6 151n 0.605)
-vkcn   kcn_s  0      pwl(0 0.1 150n 0.1 151n 0.095)
-rkcp   kcp_s  kcp    100
-rkcn   kcn_s  kcn    100
-vkrp   krp    0      0.8
-vkrn   krn    0      0.8
-xk     kcp kcn krp krn kaz clk kout ibcmp3 en vdda 0 lt_comparator
-ckout  kout   0      10f
+xbias4 ibias4 en     enb    ibota4 ibcm4  ibcmp4 vdda   0      lt_bias
+xib4   ibias4 vdda   bench_ibias
+vktrk  ktrk_s 0      pwl(0 {vdd} 100n {vdd} 101n 0)
+vkaz   kaz_s  0      pwl(0 {vdd} 150n {vdd} 151n 0)
+vkswp  kswp_s 0      pwl(0 0 200n 0 201n {vdd})
+rktrk  ktrk_s ktrk   50
+rkaz   kaz_s  kaz    50
+rkswp  kswp_s kswp   50
+vkinp  kinp_s 0      0.105
+vkinm  kinm_s 0      0.095
+rkinp  kinp_s kinp   10k
+rkinm  kinm_s kinm   10k
+vklo   klo_s  0      0.1
+rklo   klo_s  klo    1k
+vkrp   krp_s  0      pwl(0 0.8 300n 0.8 301n 0.8025)
+vkrn   krn_s  0      pwl(0 0.8 300n 0.8 301n 0.7975)
+rkrp   krp_s  krp    100
+rkrn   krn_s  krn    100
+xks1   kinp vmid klo ktrk sel kswp k1cp k1cn vdda 0 lt_sampler
+xk1    k1cp k1cn krp krn kaz clk k1out ibcmp3 en vdda 0 lt_comparator
+xks2   kinm vmid klo ktrk sel kswp k2cp k2cn vdda 0 lt_sampler
+xk2    k2cp k2cn krp krn kaz clk k2out ibcmp4 en vdda 0 lt_comparator
+ck1cp  k1cp   0      15f
+ck1cn  k1cn   0      15f
+ck2cp  k2cp   0      15f
+ck2cn  k2cn   0      15f
+ck1out k1out  0      10f
+ck2out k2out  0      10f
 
 * ============================================================================
 * Poly resistor check
@@ -128,7 +171,7 @@ ckout  kout   0      10f
 xrt    rt     rtz    0      sky130_fd_pr__res_high_po w=1 l=310.4
 crt    rt     0      10f
 vrt    rtd    0      0.1
-vrz    rtz    0      dc 0 ac 1
+vrz    rtz    0      dc 0 ac 0
 xrd    rtd    0      0      sky130_fd_pr__res_high_po w=1 l=310.4
 vrdm   rtd    rtm    0
 xrm    rtm    0      0      sky130_fd_pr__res_high_po w=1 l=310.4
@@ -137,120 +180,168 @@ rtk    tk     0      1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "* noise.sp scalars" > scalars.txt
 
-* Each analysis leaves its figure in a variable, because a vector stays in the
-* plot that made it. The noise plots are numbered in the order of the runs,
-* spectra first (noise1, noise3, ...), integrals second.
+* ngspice numbers its noise plots in the order of the runs, so each run is
+* written as soon as it ends, from the plot just before its integrated one,
+* and all plots are then dropped. Each run's own total goes to scalars.txt,
+* against which the script checks the spectrum that it reads.
+
+op
+let supply = v(vdda)
+set vsupply = "$&supply"
+destroy all
 
 * ----------------------------------------------------------------------------
-* Held difference, tracking
+* Hold, tracking
 * ----------------------------------------------------------------------------
 noise v(xs.hp, xs.hn) vin dec 20 1k 100g
-setplot noise2
-let figure = onoise_total
-set hold_v = "$&figure"
+echo "hold_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata hold.dat onoise_spectrum
+destroy all
 
 * ----------------------------------------------------------------------------
-* Preamplifier inputs, auto-zero
+* Auto-zero, input held
 * ----------------------------------------------------------------------------
-* Above 1 GHz the plates' series resistance and the bench's reference sources
-* still add, so the part below 1 GHz is printed too.
-noise v(xc.xcore.xp, xc.xcore.xn) vin dec 20 1k 100g
-setplot noise3
-let fq = real(frequency)
-let sx = onoise_spectrum^2
-let area = integ(sx*(fq le 1e9))
-let figure = sqrt(area[length(area) - 1])
-set az_x_1g_v = "$&figure"
-setplot noise4
-let figure = onoise_total
-set az_x_v = "$&figure"
+* The hold capacitors have no DC path here and float to about half the
+* supply, not to the sampled levels. Only the plates' source impedance
+* depends on that.
+alter @vtrk[dc] = 0
+noise v(xc.xp, xc.xn) vrd dec 20 1k 100g
+echo "autozero_x_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata autozero_x.dat onoise_spectrum
+destroy all
+
+noise v(cp, cn) vrd dec 20 1k 100g
+echo "autozero_c_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata autozero_c.dat onoise_spectrum
+destroy all
+
+noise v(rp, rn) vrd dec 20 1k 100g
+echo "autozero_r_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata autozero_r.dat onoise_spectrum
+destroy all
+
+noise v(sxc) vrd dec 20 1k 100g
+echo "autozero_xc_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata autozero_xc.dat onoise_spectrum
+destroy all
+
+noise v(sxr) vrd dec 20 1k 100g
+echo "autozero_xr_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata autozero_xr.dat onoise_spectrum
+destroy all
+
+noise v(scr) vrd dec 20 1k 100g
+echo "autozero_cr_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata autozero_cr.dat onoise_spectrum
+destroy all
 
 * ----------------------------------------------------------------------------
-* Preamplifier, open
+* Preamplifier comparing, swapped, auto-zero returns open
 * ----------------------------------------------------------------------------
-ac lin 1 1k 1k
-let figure = abs(v(qom) - v(qop))/2
-set preamp_gain = "$&figure"
-noise v(qom, qop) vpa dec 20 1k 100g
-setplot noise6
-let figure = onoise_total
-set preamp_out_v = "$&figure"
+alter @vswp[dc] = $vsupply
+alter lm = 1e9
+alter lp = 1e9
+noise v(pom, pop) vrd dec 20 1k 100g
+echo "preamp_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata preamp.dat onoise_spectrum inoise_spectrum
+destroy all
+
+* ----------------------------------------------------------------------------
+* Capacitive weights
+* ----------------------------------------------------------------------------
+alter @vwc[acmag] = 1
+ac lin 1 1meg 1meg
+let ratio = (v(xw.xp) - v(xw.xn))/(v(wcp) - v(wcn))
+let weight = real(ratio)
+let imaginary = imag(ratio)
+echo "weight_c = $&weight" >> scalars.txt
+echo "weight_c_imag = $&imaginary" >> scalars.txt
+destroy all
+alter @vwc[acmag] = 0
+alter @vwr[acmag] = 1
+ac lin 1 1meg 1meg
+let ratio = (v(xw.xp) - v(xw.xn))/(v(wrp) - v(wrn))
+let weight = real(ratio)
+let imaginary = imag(ratio)
+echo "weight_r = $&weight" >> scalars.txt
+echo "weight_r_imag = $&imaginary" >> scalars.txt
+destroy all
+alter @vwr[acmag] = 0
 
 * ----------------------------------------------------------------------------
 * Ramp, mid-scale
 * ----------------------------------------------------------------------------
-* Above 1 MHz the weight is replaced by its mean of 2, because the log grid
-* there is coarser than the 250 kHz period of sin^2.
 noise v(op, on) vrp dec 200 100 1g
-setplot noise7
-let tramp = 4e-6
-let fq = real(frequency)
-let sout = onoise_spectrum^2
-let wt = 4*sin(pi*fq*tramp)^2
-let wt = wt*(fq lt 1e6) + 2*(fq ge 1e6)
-let area = integ(sout*wt)
-let figure = sqrt(area[length(area) - 1])
-set ramp_v = "$&figure"
+echo "ramp_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata ramp.dat onoise_spectrum
+destroy all
 
 * ----------------------------------------------------------------------------
 * Poly resistor
 * ----------------------------------------------------------------------------
 op
-let figure = 0.1/i(vrdm)
-set resistance = "$&figure"
-let figure = v(tk)
-set kelvin = "$&figure"
+let resistance = 0.1/i(vrdm)
+echo "resistance = $&resistance" >> scalars.txt
+let kelvin = v(tk)
+echo "kelvin = $&kelvin" >> scalars.txt
+destroy all
 noise v(rt) vrz dec 10 1k 10k
-setplot noise9
-let figure = onoise_spectrum[0]
-set rt_density = "$&figure"
+setplot previous
+let density = onoise_spectrum[0]
+echo "rt_density = $&density" >> scalars.txt
+destroy all
 
 * ----------------------------------------------------------------------------
-* Coupling to the preamplifier inputs
+* Coupling transient
 * ----------------------------------------------------------------------------
-* The loop-break parts would stall the transient at ss_cold, so they are
-* made a plain short and a small capacitor first.
-alter lqm = 1e-12
-alter lqp = 1e-12
-alter cqm = 1e-15
-alter cqp = 1e-15
-tran 0.5n 300n
-let xk = v(xk.xcore.xp) - v(xk.xcore.xn)
-meas tran xk_before find xk at=140n
-meas tran xk_after find xk at=250n
-let coupling = (xk_after - xk_before)/0.01
+* The loop-break parts stalled the transient at ss_cold, so they are made a
+* plain short and a small capacitor first.
+alter lm = 1e-12
+alter lp = 1e-12
+alter lwm = 1e-12
+alter lwp = 1e-12
+alter cwom = 1e-15
+alter cwop = 1e-15
+save v(xk1.xcore.xp) v(xk1.xcore.xn) v(xk2.xcore.xp) v(xk2.xcore.xn)
+save v(xks1.hp) v(xks1.hn) v(xks2.hp) v(xks2.hn) v(krp) v(krn)
+tran 1n 400n
+linearize
+let x1 = v(xk1.xcore.xp) - v(xk1.xcore.xn)
+let x2 = v(xk2.xcore.xp) - v(xk2.xcore.xn)
+let held1 = v(xks1.hp) - v(xks1.hn)
+let held2 = v(xks2.hp) - v(xks2.hn)
+let plates = v(krp) - v(krn)
 
-* ----------------------------------------------------------------------------
-* Terms at the held input, in uV rms
-* ----------------------------------------------------------------------------
-let hold_uv = 1e6*$hold_v
-let autozero_uv = 1e6*$az_x_v/coupling
-let autozero_1g_uv = 1e6*$az_x_1g_v/coupling
-let preamp_uv = 1e6*$preamp_out_v/$preamp_gain/coupling
-let ramp_uv = 1e6*$ramp_v
-let total_uv = sqrt(hold_uv^2 + autozero_uv^2 + preamp_uv^2 + ramp_uv^2)
-
-* Calibration moves 0.2 % of gain per mV at the input, and 1 LSB is 3.906 mV
-let cal_gain_pct = 0.2*total_uv/1000
-let conversion_lsb = total_uv/3906.25
-let preamp_gain = $preamp_gain
-let resistance_kohm = $resistance/1000
-let rt_density_nv = 1e9*$rt_density
-let resistor_noise_ratio = $rt_density/sqrt(4*1.380649e-23*$kelvin*$resistance)
-
-echo "hold_uv = $&hold_uv"
-echo "autozero_uv = $&autozero_uv"
-echo "autozero_1g_uv = $&autozero_1g_uv"
-echo "preamp_uv = $&preamp_uv"
-echo "ramp_uv = $&ramp_uv"
-echo "total_uv = $&total_uv"
-echo "cal_gain_pct = $&cal_gain_pct"
-echo "conversion_lsb = $&conversion_lsb"
-echo "coupling = $&coupling"
-echo "preamp_gain = $&preamp_gain"
-echo "resistance_kohm = $&resistance_kohm"
-echo "rt_density_nv = $&rt_density_nv"
-echo "resistor_noise_ratio = $&resistor_noise_ratio"
+* Samples at 190, 290 and 390 ns on the 1 ns grid
+let held_plus = held1[190]
+let held_minus = held2[190]
+let swap_plus = x1[290] - x1[190]
+let swap_minus = x2[290] - x2[190]
+let ramp_plus = x1[390] - x1[290]
+let ramp_minus = x2[390] - x2[290]
+let ramp_step = plates[390] - plates[290]
+let sample_time = time[190]
+echo "held_plus = $&held_plus" >> scalars.txt
+echo "held_minus = $&held_minus" >> scalars.txt
+echo "swap_plus = $&swap_plus" >> scalars.txt
+echo "swap_minus = $&swap_minus" >> scalars.txt
+echo "ramp_plus = $&ramp_plus" >> scalars.txt
+echo "ramp_minus = $&ramp_minus" >> scalars.txt
+echo "ramp_step = $&ramp_step" >> scalars.txt
+echo "sample_time = $&sample_time" >> scalars.txt
+wrdata coupling.dat x1 x2 held1 held2 plates
 .endc
 .end
