@@ -19,10 +19,11 @@
 *   count 0: cold wake-up at 0.6 V, first code
 *   count 1: 0.2 V, trimmed
 *   count 2: 1.0 V, trimmed
-*   count 3: EN low, CAL_BYPASS high, wake-up and 0.2 V
-*   count 4: 1.0 V, CAL_BYPASS
-*   count 5: EN low, CAL_BYPASS low, KEEP high, warm wake-up at 1.1 V
-*   count 6: the run stops 0.1 us later, as no figure needs more
+*   count 3: 1.08 V, trimmed, near the top of the ramp
+*   count 4: EN low, CAL_BYPASS high, wake-up and 0.2 V
+*   count 5: 1.0 V, CAL_BYPASS
+*   count 6: EN low, CAL_BYPASS low, KEEP high, warm wake-up at 1.1 V
+*   count 7: the run stops 0.1 us later, as no figure needs more
 adone [done] [done_d] bench_adc
 aq0   nq0 done_d NULL NULL q0 nq0 bench_dff
 aq1   nq1 nq0    NULL NULL q1 nq1 bench_dff
@@ -32,15 +33,15 @@ adac  [q0 q1 q2] [c0 c1 c2] bench_dac
 .model bench_dff d_dff clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n fall_delay=0.1n
 .model bench_dac dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
 
-* EN returns 1 us after counts 3 and 5, through a bench delay line
-bsl   sleep_a 0 v = abs(v(count) - 3) < 0.5 || abs(v(count) - 5) < 0.5 ? 1 : 0
+* EN returns 1 us after counts 4 and 6, through a bench delay line
+bsl   sleep_a 0 v = abs(v(count) - 4) < 0.5 || abs(v(count) - 6) < 0.5 ? 1 : 0
 asl   [sleep_a] [sleep_d] bench_adc
 adl   sleep_d sleep_late bench_delay
 adc2  [sleep_late] [late] bench_dac
 .model bench_delay d_buffer rise_delay=1u fall_delay=1u
 
 * Stop flag, raised 0.1 us after the warm wake-up's code
-bst   stop_a 0 v = v(count) > 5.5 ? 1 : 0
+bst   stop_a 0 v = v(count) > 6.5 ? 1 : 0
 ast   [stop_a] [stop_d] bench_adc
 aht   stop_d stop_late bench_hold
 adc3  [stop_late] [halt] bench_dac
@@ -48,7 +49,7 @@ adc3  [stop_late] [halt] bench_dac
 
 bcnt  count 0 v = v(c0) + 2*v(c1) + 4*v(c2)
 bin   vin_s 0 v = v(count) < 0.5 ? 0.6 : v(count) < 1.5 ? 0.2 : v(count) < 2.5 ? 1.0
-+                 : v(count) < 3.5 ? 0.2 : v(count) < 4.5 ? 1.0 : 1.1
++                 : v(count) < 3.5 ? 1.08 : v(count) < 4.5 ? 0.2 : v(count) < 5.5 ? 1.0 : 1.1
 rin   vin_s vin 10k
 
 * ----------------------------------------------------------------------------
@@ -58,9 +59,9 @@ vrst  rstn_s 0 pwl(0 0 0.3u 0 0.3005u {vddd})
 rrst  rstn_s rst_n 50
 ben   en_s  0 v = (time > 1u ? {vddd} : 0)*(1 - v(sleep_a)*(1 - v(late)))
 ren   en_s  en 50
-bbyp  byp_s 0 v = abs(v(count) - 3.5) < 1 ? {vddd} : 0
+bbyp  byp_s 0 v = abs(v(count) - 4.5) < 1 ? {vddd} : 0
 rbyp  byp_s cal_bypass 50
-bkeep keep_s 0 v = v(count) > 4.5 ? {vddd} : 0
+bkeep keep_s 0 v = v(count) > 5.5 ? {vddd} : 0
 rkeep keep_s keep 50
 vrec  recal 0 0
 
@@ -89,8 +90,10 @@ cl9 done  0 10f
 
 * The record is kept on the simulator's own time points. Interpolated onto a
 * fixed grid it put tens of volts of false overshoot on the control edges.
+* The 1.08 V conversion adds at most 293 clock periods (timeout, reset and
+* start), 9.2 us.
 .options klu
-.tran 1n 78u 0 10n
+.tran 1n 87.2u 0 10n
 
 .control
 set num_threads=1
@@ -100,7 +103,6 @@ save v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s)
 + v(xtop.xcmp.op) v(xtop.xcmp.om) v(xtop.op) v(xtop.on) v(halt)
 stop when v(halt) > 0.5
 run
-let half = 0.5*v(en)[length(v(en))-1]
 let code = 128*(v(dout7) gt 0.8) + 64*(v(dout6) gt 0.8) + 32*(v(dout5) gt 0.8) + 16*(v(dout4) gt 0.8) + 8*(v(dout3) gt 0.8) + 4*(v(dout2) gt 0.8) + 2*(v(dout1) gt 0.8) + (v(dout0) gt 0.8)
 let trimcode = 16*(v(trim4) gt 0.8) + 8*(v(trim3) gt 0.8) + 4*(v(trim2) gt 0.8) + 2*(v(trim1) gt 0.8) + (v(trim0) gt 0.8)
 let preamp = v(xtop.xcmp.op) - v(xtop.xcmp.om)

@@ -12,6 +12,11 @@ zero crossing of the preamplifier's output before the ramp stops, in clock
 periods. The record holds three wake-ups: the cold one, one with CAL_BYPASS,
 and the warm one with KEEP. The record is taken on the simulator's own time
 points, and a control line that leaves its rails voids it.
+
+A ramp that times out also ends with a code, so every conversion needs its
+preamplifier output above zero half a period before the ramp stops, and the
+1.08 V conversion near full scale needs its crossing within -0.5 to +1.5
+periods of its own code. The converter's own crossings read +0.1 to +1.0.
 """
 
 import math
@@ -27,6 +32,9 @@ LOGIC_THRESHOLD = 0.8
 SETTLED = 0.5e-6
 WAKES = 3
 RAIL_MARGIN = 0.2
+TRIMMED_VOLTS = (0.2, 0.6, 1.0)
+FULL_SCALE_VOLTS = 1.08
+CODE_LAG = (-0.5, 1.5)
 CONTROL_LINES = ("v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)", "v(cal_bypass)")
 COLUMNS = ("time", "v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)",
            "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp",
@@ -117,6 +125,10 @@ def conversions(record):
         # the ramp stops.
         cross = preamp_rises[(preamp_rises > start) & (preamp_rises < end)]
         code = int(round(value_at(time, record["code"], done + 0.5 * PERIOD)))
+
+        # The reset pulls the preamplifier output through zero within 0.2 ns
+        # of the rst_int edge, so it is read half a period earlier.
+        crossed = cross.size > 0 and value_at(time, record["preamp"], end - 0.5 * PERIOD) > 0.0
         window = (time >= hold - SETTLED) & (time <= done)
         found.append({
             "done": float(done),
@@ -127,7 +139,7 @@ def conversions(record):
             "bypass_steady": bool(np.all((record["v(cal_bypass)"][window] > LOGIC_THRESHOLD)
                                          == (value_at(time, record["v(cal_bypass)"], start) > LOGIC_THRESHOLD))),
             "code": code,
-            "real_code": float((cross[-1] - start) / PERIOD) if cross.size else None,
+            "real_code": float((cross[-1] - start) / PERIOD) if crossed else None,
             "trim": int(round(value_at(time, record["trimcode"], start + PERIOD))),
         })
     return found
@@ -170,14 +182,24 @@ def wake_time(record, wake_number, wakes_expected):
     return float(following[0] - en_rise), float(following[0])
 
 
+def check_full_scale(item):
+    """The code near full scale must come from its own crossing."""
+    lag = item["real_code"] - item["code"]
+    if not CODE_LAG[0] <= lag <= CODE_LAG[1]:
+        raise RecordError(f"code {item['code']} at {FULL_SCALE_VOLTS} V is {lag:+.2f} periods from its "
+                          f"crossing at {item['real_code']:.2f}, so the ramp timed out or the code is stale")
+
+
 def figures(record):
     check_rails(record)
     found = conversions(record)
-    trimmed = {volts: pick(found, volts, False) for volts in (0.2, 0.6, 1.0)}
+    trimmed = {volts: pick(found, volts, False) for volts in TRIMMED_VOLTS}
     bypass = {volts: pick(found, volts, True) for volts in (0.2, 1.0)}
-    for item in list(trimmed.values()) + list(bypass.values()):
+    full_scale = pick(found, FULL_SCALE_VOLTS, False)
+    for item in list(trimmed.values()) + list(bypass.values()) + [full_scale]:
         if item["real_code"] is None:
-            raise RecordError(f"no preamplifier crossing in the ramp ending at {item['done']:.3e} s")
+            raise RecordError(f"no preamplifier crossing held to the end of the ramp at {item['done']:.3e} s")
+    check_full_scale(full_scale)
 
     wake, _ = wake_time(record, 1, WAKES)
     warm_wake, warm_valid = wake_time(record, WAKES, WAKES)
@@ -195,6 +217,9 @@ def figures(record):
     }
     for volts, item in trimmed.items():
         result[f"code_{int(volts * 10):02d}"] = item["code"]
+    result["code_108"] = full_scale["code"]
+    result["real_code_108"] = full_scale["real_code"]
+    result["fullscale_code_error_lsb"] = abs(full_scale["code"] - ideal_code(FULL_SCALE_VOLTS))
     return result
 
 

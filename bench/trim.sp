@@ -1,8 +1,11 @@
 * trim.sp   RC product of the integrator at every capacitor code
 * ============================================================================
-* The integrator has no DC feedback while it integrates, so both references
-* sit at VCM and carry the difference only as the AC signal. The operating
-* point is then the symmetric one at VCM, and the OTA's own gain closes it.
+* RC is read from a short ramp at the converter's own reference levels, through
+* the same source resistors and VCM divider. An AC reading needs both
+* references at VCM, because the integrator has no DC feedback, and it read
+* 0.85 % high at ss_cold, where both reference switches conduct least at VCM.
+* RC is referred to the source difference, so it includes the divider's drop
+* in the 100 Ohm sources, as the converter's ramp does.
 
 .include $ROOT/spice/lt_integrator.spice
 .include $ROOT/spice/lt_bankswitch.spice
@@ -10,20 +13,24 @@
 .include $ROOT/bench/lib/bench_bias.spice
 
 .param code = 12
+.param refp = 1.05
+.param refn = 0.55
 
 * ----------------------------------------------------------------------------
 * Supply, references and bias
 * ----------------------------------------------------------------------------
 vdda   vdda   0      {vdd}
-vrp    vrp_s  0      dc 0.8 ac 0.5
-vrn    vrn_s  0      dc 0.8 ac 0.5 180
+vrp    vrp_s  0      {refp}
+vrn    vrn_s  0      {refn}
 rrp    vrp_s  vrefp  100
 rrn    vrn_s  vrefn  100
 
-* VCM divider, 50 kOhm source with its decoupling
-rcm1   vrefp  vcm    100k
-rcm2   vcm    vrefn  100k
-ccm    vcm    0      1p
+* VCM divider and its switches, as drawn in lt_top
+xsp    vrefp  enb    vcm_a  vdda   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc1   vcm_a  vcm    0      sky130_fd_pr__res_high_po w=1 l=150
+xrc2   vcm    vcm_b  0      sky130_fd_pr__res_high_po w=1 l=150
+xsn    vcm_b  en     vrefn  0      sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcv1   vcm    0      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * The converter's own bias chain, its comparator branch into a copy of the
 * comparator's reference diode
@@ -32,11 +39,11 @@ xbias  ibias  en     enb    ibota  ibcm   ibcmp  vdda   0      lt_bias
 xcd    ibcmp  ibcmp  0      0      sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* Control pins, integrating
+* Control pins, reset released at 0.2 us
 * ----------------------------------------------------------------------------
 ven    en_s   0      {vdd}
 venb   enb_s  0      0
-vrst   rst_s  0      0
+vrst   rst_s  0      pwl(0 {vdd} 0.2u {vdd} 0.2005u 0)
 vt4    t4_s   0      {vdd*(floor(code/16) - 2*floor(code/32))}
 vt3    t3_s   0      {vdd*(floor(code/8) - 2*floor(code/16))}
 vt2    t2_s   0      {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -61,19 +68,33 @@ cln    on     0      250f
 
 .control
 set num_threads=1
-save v(op) v(on)
+save v(op) v(on) v(vrp_s) v(vrn_s)
 
-* RC from the quadrature part at 10 kHz, where the OTA gain is high. A unit
-* difference at the references gives -j/(w RC) between the outputs.
-let freq = 10e3
-let rc = vector(32)
+* RC from the ramp between 0.5 and 4.1 us after the release, about the span
+* of a calibration ramp, on a 20 ns grid. A code whose ramp is missing, short
+* or bent by more than 1 % keeps RC at zero, and no figure is printed.
+let first = 35
+let last = 215
+let middle = 125
+let rc = vector(32)*0
+let bent = vector(32)*0
 let k = 0
 while k < 32
+  destroy all
   alterparam code = $&k
   reset
-  ac lin 1 10k 10k
-  let quad = imag(v(op) - v(on))
-  let rc[k] = -1/(2*pi*freq*quad)
+  tran 20n 4.35u 0 20n
+  linearize v(op) v(on) v(vrp_s) v(vrn_s)
+  let ramp = v(op) - v(on)
+  let reference = v(vrp_s) - v(vrn_s)
+  if length(ramp) > last
+    let rise = ramp[last] - ramp[first]
+    let bend = (ramp[middle] - (ramp[first] + ramp[last])/2)/rise
+    let bent[k] = bend
+    if abs(bend) < 0.01
+      let rc[k] = reference[first]*(time[last] - time[first])/rise
+    end
+  end
   let k = k + 1
 end
 
@@ -86,11 +107,15 @@ let step_pct = 100*vecmax(steps)/rc_centre
 let rc_code0_us = rc[0]*1e6
 let rc_code12_us = rc[12]*1e6
 let rc_code31_us = rc[31]*1e6
-print rc
-echo "span_pct = $&span_pct"
-echo "step_pct = $&step_pct"
-echo "rc_code0_us = $&rc_code0_us"
-echo "rc_code12_us = $&rc_code12_us"
-echo "rc_code31_us = $&rc_code31_us"
+print rc bent
+if vecmin(rc) > 0
+  echo "span_pct = $&span_pct"
+  echo "step_pct = $&step_pct"
+  echo "rc_code0_us = $&rc_code0_us"
+  echo "rc_code12_us = $&rc_code12_us"
+  echo "rc_code31_us = $&rc_code31_us"
+else
+  echo "trim: a ramp failed, so no figure is printed"
+end
 .endc
 .end

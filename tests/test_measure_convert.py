@@ -17,13 +17,14 @@ spec.loader.exec_module(measure)
 
 
 def standard(low_real=26.0, high_real=26.0 + 204.8 * 1.01, codes=(25, 128, 231),
-             bypass_reals=(24.0, 24.0 + 204.8 * 0.8)):
+             bypass_reals=(24.0, 24.0 + 204.8 * 0.8), full_scale=(251, 251.4)):
     return [
         (36e-6, 0.6, False, codes[1], 128.2, 12),
         (42e-6, 0.2, False, codes[0], low_real, 12),
-        (57e-6, 1.0, False, codes[2], high_real, 12),
-        (66e-6, 0.2, True, 24, bypass_reals[0], 14),
-        (72e-6, 1.0, True, 188, bypass_reals[1], 14),
+        (46e-6, 1.0, False, codes[2], high_real, 12),
+        (56e-6, 1.08, False, full_scale[0], full_scale[1], 12),
+        (68e-6, 0.2, True, 24, bypass_reals[0], 14),
+        (74e-6, 1.0, True, 188, bypass_reals[1], 14),
     ]
 
 
@@ -46,12 +47,12 @@ def test_gain_error_sign(tmp_path):
 
 
 def test_integer_gain_error(tmp_path):
-    result = run(tmp_path, standard(codes=(25, 128, 230)))
+    result = run(tmp_path, standard(codes=(25, 128, 230), high_real=230.5))
     assert result["gain_error_integer_pct"] == pytest.approx(100 * (205 / 204.8 - 1), abs=1e-6)
 
 
 def test_wake_times(tmp_path):
-    result = run(tmp_path, standard(), wake_valid=34.5e-6, warm=(87e-6, 98.2e-6, 255))
+    result = run(tmp_path, standard(), wake_valid=34.5e-6, warm=(89e-6, 100.2e-6, 255))
     assert result["wake_us"] == pytest.approx(33.5, abs=0.01)
     assert result["warm_wake_us"] == pytest.approx(11.2, abs=0.01)
     assert result["warm_code"] == 255
@@ -65,20 +66,72 @@ def test_trim_code(tmp_path):
 @pytest.mark.parametrize("codes, worst", [((25, 131, 231), 3.0), ((29, 128, 230), 3.4),
                                           ((25, 128, 236), 5.6)])
 def test_code_error_picks_worst(tmp_path, codes, worst):
-    result = run(tmp_path, standard(codes=codes))
+    result = run(tmp_path, standard(codes=codes, high_real=codes[2] + 0.5))
     assert result["code_error_lsb"] == pytest.approx(worst, abs=1e-9)
 
 
 def test_later_conversion_wins(tmp_path):
-    conversions = standard() + [(48e-6, 1.0, False, 230, 26.0 + 204.8 * 1.005, 12)]
-    conversions.sort()
-    result = run(tmp_path, conversions)
-    assert result["gain_error_pct"] == pytest.approx(1.0, abs=0.02)
-    conversions[2:4] = [conversions[3], conversions[2]]
-    conversions[2] = (48e-6,) + conversions[2][1:]
-    conversions[3] = (57e-6,) + conversions[3][1:]
-    result = run(tmp_path, conversions)
-    assert result["gain_error_pct"] == pytest.approx(0.5, abs=0.02)
+    first = (26.0 + 204.8 * 1.005, 26.0 + 204.8 * 1.01)
+    for earlier, later, gain in ((first[0], first[1], 1.0), (first[1], first[0], 0.5)):
+        conversions = standard(high_real=later)
+        conversions.insert(2, (44.5e-6, 1.0, False, 230, earlier, 12))
+        starts = (53.5e-6, 62.5e-6, 74e-6, 80e-6)
+        conversions[3:] = [(start,) + item[1:] for start, item in zip(starts, conversions[3:])]
+        result = run(tmp_path, conversions, bypass_wake=(71e-6, 72e-6))
+        assert result["gain_error_pct"] == pytest.approx(gain, abs=0.02)
+
+
+# Conversion near full scale
+def test_full_scale_known_answer(tmp_path):
+    result = run(tmp_path, standard(full_scale=(246, 246.6)))
+    assert result["code_108"] == 246
+    assert result["real_code_108"] == pytest.approx(246.6, abs=0.01)
+    assert result["fullscale_code_error_lsb"] == pytest.approx(250.88 - 246, abs=1e-9)
+
+
+def test_full_scale_error_above_ideal(tmp_path):
+    result = run(tmp_path, standard(full_scale=(255, 255.3)))
+    assert result["fullscale_code_error_lsb"] == pytest.approx(255 - 250.88, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, full_scale, worst, top", [((25, 128, 236), (251, 251.4), 5.6, 0.12),
+                                                            ((25, 128, 231), (245, 245.5), 0.6, 5.88)])
+def test_full_scale_kept_apart_from_code_error(tmp_path, codes, full_scale, worst, top):
+    result = run(tmp_path, standard(codes=codes, full_scale=full_scale))
+    assert result["code_error_lsb"] == pytest.approx(worst, abs=1e-9)
+    assert result["fullscale_code_error_lsb"] == pytest.approx(top, abs=1e-9)
+
+
+def test_full_scale_without_crossing_fails(tmp_path):
+    with pytest.raises(measure.RecordError, match="crossing"):
+        run(tmp_path, standard(full_scale=(255, 400.0)))
+
+
+def test_full_scale_timeout_after_kickback_fails(tmp_path):
+    with pytest.raises(measure.RecordError, match="crossing"):
+        run(tmp_path, standard(full_scale=(255, 400.0)), kick=2)
+
+
+@pytest.mark.parametrize("full_scale", [(255, 200.0), (255, 256.6), (251, 250.4)])
+def test_full_scale_code_far_from_its_crossing_fails(tmp_path, full_scale):
+    with pytest.raises(measure.RecordError, match="timed out"):
+        run(tmp_path, standard(full_scale=full_scale))
+
+
+def test_full_scale_crossing_as_the_ramp_stops_fails(tmp_path):
+    with pytest.raises(measure.RecordError, match="crossing"):
+        run(tmp_path, standard(full_scale=(255, 257.8)))
+
+
+@pytest.mark.parametrize("full_scale", [(251, 250.6), (251, 252.4)])
+def test_full_scale_lag_inside_window(tmp_path, full_scale):
+    assert run(tmp_path, standard(full_scale=full_scale))["code_108"] == 251
+
+
+def test_missing_full_scale_conversion_fails(tmp_path):
+    conversions = [item for item in standard() if item[1] != 1.08]
+    with pytest.raises(measure.RecordError, match="1.08"):
+        run(tmp_path, conversions)
 
 
 # Missing and garbled input

@@ -73,3 +73,16 @@ def test_not_a_number_fails(tmp_path):
 def test_one_sample_has_no_sigma():
     with pytest.raises(summary.SampleError):
         summary.statistics([0.4])
+
+
+def test_full_post_log_reads(tmp_path):
+    sample = tmp_path / "tt_sample_1"
+    sample.mkdir()
+    (sample / "post.log").write_text(
+        "wake_us = 32.9759\ncode_error_lsb = 2.4\ngain_error_pct = -1.1652\ngain_error_integer_pct = -0.878906\n"
+        "gain_error_untrimmed_pct = -1.16596\nwarm_wake_us = 11.1863\nwarm_code = 253\ntrim_code = 12\n"
+        "code_02 = 25\ncode_06 = 126\ncode_10 = 228\ncode_108 = 248\nreal_code_108 = 248.47\n"
+        "fullscale_code_error_lsb = 2.88\n")
+    values = summary.read_sample(sample / "post.log")
+    assert values["gain_error_pct"] == pytest.approx(-1.1652)
+    assert values["code_108"] == 248

@@ -32,8 +32,8 @@ class Signal:
         return points[-1][1]
 
 
-def build(conversions, wake_valid=34.5e-6, bypass_wake=(63e-6, 64e-6),
-          warm=(87e-6, 98.2e-6, 255), end=100e-6, kick=None):
+def build(conversions, wake_valid=34.5e-6, bypass_wake=(65e-6, 66e-6),
+          warm=(89e-6, 100.2e-6, 255), end=102e-6, kick=None):
     """conversions: (start time, held volts, bypass, integer code, real code, trim).
 
     bypass_wake: EN falling and rising times of the wake-up with CAL_BYPASS.
