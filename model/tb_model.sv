@@ -15,9 +15,11 @@ module tb_model;
     localparam real VMID       = 0.6;
     localparam real LOW_POINT  = 0.2;
     localparam real HIGH_POINT = 1.0;
+    localparam real OVER_POINT = 1.08;
 
     // Cycles from EN rising, or from the last code, to the next code
     localparam int  DONE_LIMIT = 3000;
+    localparam int  MARGIN_STEPS = 24;
 
     logic clk = 1'b0;
     logic en = 1'b0;
@@ -95,8 +97,8 @@ module tb_model;
     int    ramp_record;
     int    lines = 0;
 
-    int  code_low, code_high, code_mid, ramp_code;
-    real real_low, real_high, real_mid, ramp_real;
+    int  code_low, code_high, code_over, code_mid, ramp_code;
+    real real_low, real_high, real_over, real_mid, ramp_real;
     real nominal_rc [32];
 
     task automatic write_points();
@@ -105,8 +107,8 @@ module tb_model;
         lines += 2;
     endtask
 
-    // Cold wake-up and its search, conversions at the two gain points, then
-    // one conversion per step of the ramp
+    // Cold wake-up and its search, conversions at the two gain points and
+    // at 1.08 V, then one conversion per step of the ramp
     task automatic run_ramp();
         real first, step;
         int  points;
@@ -118,9 +120,11 @@ module tb_model;
 
         convert(LOW_POINT, code_low, real_low);
         convert(HIGH_POINT, code_high, real_high);
+        convert(OVER_POINT, code_over, real_over);
         $fdisplay(results, "trim %0d", trim);
         write_points();
-        lines++;
+        $fdisplay(results, "point %.6f %0d %.9f", OVER_POINT, code_over, real_over);
+        lines += 2;
 
         for (int index = 0; index < points; index++) begin
             convert(first + index * step, ramp_code, ramp_real);
@@ -161,6 +165,66 @@ module tb_model;
         end
     endtask
 
+    // Cold wake-up with every RC scaled, returning the landing code
+    task automatic landing(input real scale, output int code);
+        foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * scale;
+        convert(VMID, code_mid, real_mid);
+        code = trim;
+        power_down();
+    endtask
+
+    // RC scale at which the search lands on code 31 from 30, where the
+    // calibration ramp at code 31 crosses at the last kept count. Below it
+    // the search has run out of code.
+    task automatic top_edge(output real scale);
+        real low = 0.4, high = 1.5, middle;
+        int  code;
+        for (int step = 0; step < MARGIN_STEPS; step++) begin
+            middle = (low + high) / 2.0;
+            landing(middle, code);
+            if (code == 31) low = middle;
+            else high = middle;
+        end
+        scale = (low + high) / 2.0;
+    endtask
+
+    // The same edge for code 0, from the landing edge between 1 and 0 and
+    // the model's calibration crossing at codes 1 and 0, which share their
+    // count rule
+    task automatic bottom_edge(output real scale);
+        real low = 0.5, high = 2.0, middle, boundary, crossing;
+        int  code;
+        for (int step = 0; step < MARGIN_STEPS; step++) begin
+            middle = (low + high) / 2.0;
+            landing(middle, code);
+            if (code >= 1) low = middle;
+            else high = middle;
+        end
+        boundary = (low + high) / 2.0;
+        foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * boundary;
+        crossing = analog.crossing_time(VMID - VLO, 1);
+        low = 0.5;
+        high = 2.0;
+        for (int step = 0; step < MARGIN_STEPS; step++) begin
+            middle = (low + high) / 2.0;
+            foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * middle;
+            if (analog.crossing_time(VMID - VLO, 0) < crossing) low = middle;
+            else high = middle;
+        end
+        scale = (low + high) / 2.0;
+    endtask
+
+    task automatic run_margin();
+        real top, bottom;
+        foreach (nominal_rc[code]) nominal_rc[code] = analog.rc[code];
+        top_edge(top);
+        bottom_edge(bottom);
+        if (top < 0.401 || top > 1.499 || bottom < 0.501 || bottom > 1.999)
+            $fatal(1, "tb_model: a code edge lies outside the RC scales searched (%f, %f)", top, bottom);
+        $fdisplay(results, "margin %.9f %.9f", top, bottom);
+        lines++;
+    endtask
+
     initial begin
         if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("results=%s", results_path))
             $fatal(1, "tb_model: needs +mode and +results");
@@ -175,6 +239,7 @@ module tb_model;
         if (mode == "ramp") run_ramp();
         else if (mode == "bypass") run_bypass();
         else if (mode == "window") run_window();
+        else if (mode == "margin") run_margin();
         else $fatal(1, "tb_model: unknown mode %s", mode);
 
         $fdisplay(results, "end %0d", lines);

@@ -44,16 +44,31 @@ def test_coupling_offset_at_mid_scale():
 
 
 # Logs
-def write_log(tmp_path, text):
+def write_log(tmp_path, text, errors=""):
     (tmp_path / "ramp_start.log").write_text(text)
+    (tmp_path / "ramp_start.err").write_text(errors)
 
 
-GOOD = "ramp_slope = 126561\nreset_level = 0.0055\nramp_cm = 0.81\nvref_diff = 0.4989\nramp_delay = 1.16E-08\n"
+GOOD = ("ramp_slope = 126561\nramp_level = 0.13\nreset_level = 0.0055\nramp_cm = 0.81\nvref_diff = 0.4989\n"
+        "ramp_delay = 1.16E-08\nramp_delay_code0 = 1.55E-08\n")
 
 
 def test_figures_read(tmp_path):
-    write_log(tmp_path, "Note: Dynamic gmin stepping completed\n" + GOOD)
+    write_log(tmp_path, GOOD, "Note: Dynamic gmin stepping completed\n")
     assert blocks.figures("ramp_start", tmp_path)["ramp_delay"] == pytest.approx(1.16e-8)
+
+
+def test_failure_on_standard_error_refused(tmp_path):
+    write_log(tmp_path, GOOD, "Warning: singular matrix\n")
+    with pytest.raises(blocks.BlockError, match="singular"):
+        blocks.figures("ramp_start", tmp_path)
+
+
+def test_missing_standard_error_refused(tmp_path):
+    write_log(tmp_path, GOOD)
+    (tmp_path / "ramp_start.err").unlink()
+    with pytest.raises(OSError):
+        blocks.figures("ramp_start", tmp_path)
 
 
 @pytest.mark.parametrize("text", [
@@ -72,9 +87,92 @@ def test_figures_refused(tmp_path, text):
 
 # Parameters
 def test_parameter_not_finite():
-    result = {"corner": "tt", "vref_diff": 0.5, "ota_gain": math.inf}
+    result = {"corner": "tt", "vref_diff": 0.5, "droop": math.inf}
     with pytest.raises(blocks.BlockError):
         blocks.check(result)
+
+
+# OTA characteristic
+def rc_gain_log(gains):
+    lines = [f"rc_code{code} = {4e-6 * (35.3 + code) / 47.3:.6g}" for code in range(32)]
+    lines += [f"lag_code{code} = {24e-9 - 0.2e-9 * code:.6g}" for code in range(32)]
+    for point, gain in enumerate(gains):
+        lines += [f"ota_level_{point:02d} = {0.05 * point:.4g}", f"ota_gain_{point:02d} = {gain:.6g}"]
+    lines += ["rc_network_code12 = 3.99e-06", "vcm_out = 0.8", f"ota_gain_ramp_low = {gains[0]:.6g}",
+              f"ota_gain_ramp_high = {gains[20]:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_characteristic_read(tmp_path):
+    gains = [2000.0 - 30.0 * point for point in range(blocks.OTA_POINTS)]
+    (tmp_path / "rc_gain.log").write_text(rc_gain_log(gains))
+    (tmp_path / "rc_gain.err").write_text("")
+    levels, read = blocks.characteristic(blocks.figures("rc_gain", tmp_path))
+    assert levels[20] == pytest.approx(1.0)
+    assert read == pytest.approx(gains)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("ota_gain_07 = ", "ota_gain_07 = x"),
+    lambda text: text.replace("ota_level_32 = 1.6\n", ""),
+    lambda text: text.replace("ota_gain_12 = ", "ota_gain_12 = -"),
+    lambda text: text.replace("ota_level_05 = 0.25", "ota_level_05 = 0.2"),
+])
+def test_characteristic_refused(tmp_path, damage):
+    gains = [2000.0 - 30.0 * point for point in range(blocks.OTA_POINTS)]
+    (tmp_path / "rc_gain.log").write_text(damage(rc_gain_log(gains)))
+    (tmp_path / "rc_gain.err").write_text("")
+    with pytest.raises(blocks.BlockError):
+        blocks.characteristic(blocks.figures("rc_gain", tmp_path))
+
+
+def test_virtual_ground_constant_gain():
+    levels = [0.05 * point for point in range(5)]
+    inverse, ground = blocks.virtual_ground(levels, [2000.0] * 5, 0.13)
+    assert inverse == pytest.approx(1 / 2000)
+    assert ground == pytest.approx(0.13 / 2000, rel=1e-12)
+
+
+def test_virtual_ground_linear_inverse_gain():
+    # 1/a from 1/1000 at 0 to 1/500 at 0.2 V, so g = V/1000 + V^2/400
+    levels = [0.0, 0.1, 0.2]
+    gains = [1000.0, 1 / 1.5e-3, 500.0]
+    inverse, ground = blocks.virtual_ground(levels, gains, 0.15)
+    assert inverse == pytest.approx(1e-3 + 0.15 * 5e-3, rel=1e-12)
+    assert ground == pytest.approx(0.15e-3 + 0.15 ** 2 * 5e-3 / 2, rel=1e-12)
+
+
+def test_virtual_ground_outside_refused():
+    with pytest.raises(blocks.BlockError):
+        blocks.virtual_ground([0.0, 0.1], [1000.0, 1000.0], 0.2)
+
+
+# Delay at every code
+LAGS = [30e-9 - 0.5e-9 * code for code in range(32)]
+
+
+def test_delay_shifts_known_answer():
+    # Transient change of 4.8 ns against a lag change of 6 ns
+    shifts, scale = blocks.delay_shifts(LAGS, 10.0e-9, 14.8e-9)
+    assert scale == pytest.approx(0.8)
+    assert shifts[12] == 0.0
+    assert shifts[3] == pytest.approx(0.8 * 4.5e-9)
+    assert shifts[26] == pytest.approx(-0.8 * 7e-9)
+
+
+def test_delay_shifts_follow_the_lag_either_way():
+    # A lag that rises with the code, and a transient change of either sign
+    rising = list(reversed(LAGS))
+    shifts, scale = blocks.delay_shifts(rising, 14.8e-9, 10.0e-9)
+    assert scale == pytest.approx(0.8)
+    assert shifts[0] == pytest.approx(-4.8e-9)
+    assert shifts[31] == pytest.approx(0.8 * 9.5e-9)
+
+
+@pytest.mark.parametrize("anchor", [10.0e-9, 4.0e-9, 30.0e-9])
+def test_delay_shifts_refuse_a_wild_scale(anchor):
+    with pytest.raises(blocks.BlockError):
+        blocks.delay_shifts(LAGS, 10.0e-9, anchor)
 
 
 # Mid-scale record

@@ -33,10 +33,18 @@ CODE_READ_DELAY = 5e-9
 PARAMETER_FILE = "parameters.txt"
 MIDSCALE_FILE = "midscale.txt"
 
+OTA_POINTS = 33
+LAG_CODE = 12
+ANCHOR_CODE = 0
+
 FIGURES = {
     "rc_gain": tuple(f"rc_code{code}" for code in range(CODES))
-    + ("rc_network_code12", "ota_gain", "vcm_out", "ota_out_max", "ota_out_min"),
-    "ramp_start": ("ramp_slope", "reset_level", "ramp_cm", "vref_diff", "ramp_delay"),
+    + tuple(f"lag_code{code}" for code in range(CODES))
+    + tuple(f"ota_level_{point:02d}" for point in range(OTA_POINTS))
+    + tuple(f"ota_gain_{point:02d}" for point in range(OTA_POINTS))
+    + ("rc_network_code12", "vcm_out", "ota_gain_ramp_low", "ota_gain_ramp_high"),
+    "ramp_start": ("ramp_slope", "ramp_level", "reset_level", "ramp_cm", "vref_diff", "ramp_delay",
+                   "ramp_delay_code0"),
     "comparator_path": tuple(f"trip_run{run}" for run in range(len(HOLDS)))
     + tuple(f"decision_run{run}" for run in range(len(HOLDS)))
     + tuple(f"held_run{run}" for run in range(len(HOLDS)))
@@ -118,16 +126,20 @@ def simulate(names, folder, environ):
     while (pending and failure is None) or running:
         while pending and failure is None and len(running) < PARALLEL:
             name = pending.pop(0)
+            # Notes on stderr would land inside the buffered echo lines of a
+            # shared log, so each stream gets its own file
             log = open(folder / f"{name}.log", "w")
+            errors = open(folder / f"{name}.err", "w")
             process = subprocess.Popen(["ngspice", "-b", decks[name].name], cwd=folder, env=environ,
-                                       stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-            running[process.pid] = (name, process, log)
+                                       stdin=subprocess.DEVNULL, stdout=log, stderr=errors)
+            running[process.pid] = (name, process, (log, errors))
 
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        name, process, log = running.pop(pid)
-        log.close()
+        name, process, files = running.pop(pid)
+        for handle in files:
+            handle.close()
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu[name] = usage.ru_utime + usage.ru_stime
         if process.returncode != 0 and failure is None:
@@ -146,8 +158,14 @@ def simulate(names, folder, environ):
 
 
 def figures(name, folder):
-    """The figures that a deck echoes, each exactly once and finite."""
+    """The figures that a deck echoes, each exactly once and finite, from
+    its standard output (.log). Its standard error (.err) must be there and
+    hold no failure."""
     log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
+    for number, line in enumerate(errors.read_text().splitlines(), 1):
+        if FAILURE.search(line):
+            raise BlockError(f"{errors}:{number}: {line.strip()}")
     found = {}
     for number, line in enumerate(log.read_text().splitlines(), 1):
         if FAILURE.search(line) and not FIGURE.match(line):
@@ -191,6 +209,47 @@ def coupling(comparator):
     return ratio, offset, bow
 
 
+def characteristic(rc_gain):
+    """Output levels and incremental gains of the OTA, checked for order."""
+    levels = [rc_gain[f"ota_level_{point:02d}"] for point in range(OTA_POINTS)]
+    gains = [rc_gain[f"ota_gain_{point:02d}"] for point in range(OTA_POINTS)]
+    if levels[0] != 0.0 or any(high <= low for low, high in zip(levels, levels[1:])):
+        raise BlockError(f"OTA levels {levels} do not rise from 0")
+    if any(gain <= 0.0 for gain in gains):
+        raise BlockError(f"OTA gains {gains} are not all positive")
+    return levels, gains
+
+
+def virtual_ground(levels, gains, level):
+    """Inverse gain 1/a and virtual-ground difference g = integral of dV/a
+    at one level, with 1/a linear between the points, as in the model."""
+    if not levels[0] <= level <= levels[-1]:
+        raise BlockError(f"level {level:.4g} V is outside the OTA characteristic")
+    ground = 0.0
+    for low, high, gain_low, gain_high in zip(levels, levels[1:], gains, gains[1:]):
+        width = min(level, high) - low
+        slope = (1.0 / gain_high - 1.0 / gain_low) / (high - low)
+        if level <= high:
+            return 1.0 / gain_low + slope * width, ground + width / gain_low + slope * width * width / 2.0
+        ground += width * (1.0 / gain_low + 1.0 / gain_high) / 2.0
+    return 1.0 / gains[-1], ground
+
+
+def delay_shifts(lags, delay, anchor_delay):
+    """Ramp delay of every code less that of LAG_CODE. The transient delays
+    at LAG_CODE and ANCHOR_CODE set the scale of the small-signal lag's
+    change from code to code, which reads about 5 to 20 % high against
+    transient ramps."""
+    span = lags[ANCHOR_CODE] - lags[LAG_CODE]
+    if abs(span) < 1e-12:
+        raise BlockError(f"lag at code {ANCHOR_CODE} equals that at code {LAG_CODE} ({lags[LAG_CODE]:.4g} s)")
+    scale = (anchor_delay - delay) / span
+    if not 0.5 < scale < 1.5:
+        raise BlockError(f"transient delay change {anchor_delay - delay:.4g} s against a lag change of "
+                         f"{span:.4g} s from code {LAG_CODE} to {ANCHOR_CODE}")
+    return [scale * (lag - lags[LAG_CODE]) for lag in lags], scale
+
+
 def parameters(corner, rc_gain, ramp, comparator):
     """The AC reading of RC at the integrator level misses up to 1 % of the
     slope of the converter's own ramp, and misses it evenly over the codes
@@ -198,7 +257,16 @@ def parameters(corner, rc_gain, ramp, comparator):
     gives the ramp's slope at code 12. The output common mode is the one
     inside the converter, during that ramp."""
     ratio, static_offset, bow = coupling(comparator)
-    scale = ramp["vref_diff"] / (ramp["ramp_slope"] * rc_gain["rc_code12"])
+    levels, gains = characteristic(rc_gain)
+
+    # The model's ramp runs at (Vref - g)/(RC (1 + 1/a)), so RC here leaves
+    # out the finite-gain term that the slope and the AC reading hold
+    inverse, ground = virtual_ground(levels, gains, ramp["ramp_level"])
+    rc_12 = (ramp["vref_diff"] - ground) / (ramp["ramp_slope"] * (1.0 + inverse))
+    scale = rc_12 / rc_gain["rc_code12"]
+
+    lags = [rc_gain[f"lag_code{code}"] for code in range(CODES)]
+    shifts, delay_scale = delay_shifts(lags, ramp["ramp_delay"], ramp["ramp_delay_code0"])
 
     # The preamplifier trails a ramp by a fixed time, so at the ramp rate of
     # code 12 its trip comes that much later than the static one
@@ -206,11 +274,12 @@ def parameters(corner, rc_gain, ramp, comparator):
     result = {"corner": corner, "vref_diff": ramp["vref_diff"]}
     for code in range(CODES):
         result[f"rc_{code:02d}"] = rc_gain[f"rc_code{code}"] * scale
+    for code in range(CODES):
+        result[f"delay_shift_{code:02d}"] = shifts[code]
+    for point in range(OTA_POINTS):
+        result[f"ota_level_{point:02d}"] = levels[point]
+        result[f"ota_gain_{point:02d}"] = gains[point]
     result.update({
-        "ota_gain": rc_gain["ota_gain"],
-        "ota_out_min": rc_gain["ota_out_min"],
-        "ota_out_max": rc_gain["ota_out_max"],
-        "vcm_out": ramp["ramp_cm"],
         "ramp_delay": ramp["ramp_delay"],
         "coupling_ratio": ratio,
         "comp_offset": offset,
@@ -219,12 +288,18 @@ def parameters(corner, rc_gain, ramp, comparator):
     })
     check(result)
     checks = {
+        "ota_gain_ramp_low": rc_gain["ota_gain_ramp_low"],
+        "ota_gain_ramp_high": rc_gain["ota_gain_ramp_high"],
         "rc_ramp_scale": scale,
         "rc_network_ratio": rc_gain["rc_network_code12"] / result["rc_12"],
+        "delay_scale": delay_scale,
+        "ramp_delay_code0": ramp["ramp_delay_code0"],
+        "ramp_delay_code31": ramp["ramp_delay"] + shifts[CODES - 1],
         "comp_offset_static": static_offset,
         "preamp_lag": comparator["preamp_lag"],
         "coupling_bow": bow,
         "vcm_integrator": rc_gain["vcm_out"],
+        "vcm_ramp": ramp["ramp_cm"],
         "reset_level": ramp["reset_level"],
         "held_error_0v1": comparator["held_run0"] - HOLDS[0],
         "held_error_0v9": comparator["held_run1"] - HOLDS[1],
@@ -240,12 +315,14 @@ def check(result):
             continue
         if not isinstance(value, float) or not math.isfinite(value):
             raise BlockError(f"parameter {key} is not finite ({value})")
-    for key in [f"rc_{code:02d}" for code in range(CODES)] + ["ota_gain", "vref_diff", "coupling_ratio"]:
+    positive = ([f"rc_{code:02d}" for code in range(CODES)] + [f"ota_gain_{point:02d}" for point in range(OTA_POINTS)]
+                + ["vref_diff", "coupling_ratio"])
+    for key in positive:
         if result[key] <= 0:
             raise BlockError(f"parameter {key} is not positive ({result[key]:.6g})")
-    if not result["ota_out_min"] < result["vcm_out"] < result["ota_out_max"]:
-        raise BlockError(f"vcm_out {result['vcm_out']:.4g} V is not inside the output range "
-                         f"{result['ota_out_min']:.4g} to {result['ota_out_max']:.4g} V")
+    for code in range(CODES):
+        if result["ramp_delay"] + result[f"delay_shift_{code:02d}"] < 0:
+            raise BlockError(f"ramp delay at code {code} is negative")
 
 
 # ============================================================================

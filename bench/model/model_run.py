@@ -6,8 +6,9 @@
 parameter file and returns the model's figures.
 
 The landing window scales every RC by a common factor, so that the search
-lands up to two codes either side of its own code, and takes the extremes of
-the gain error after trim over that sweep.
+lands one code either side of its own code, and takes the extremes of the
+gain error after trim over that sweep. The sweep stops at the kit's RC
+extremes.
 """
 
 import math
@@ -31,15 +32,21 @@ TOP = "tb_model"
 LSB_VOLTS = 1.0 / 256
 LSB_MV = 1000.0 * LSB_VOLTS
 NOMINAL_CODE = 12
-LOW_POINT, HIGH_POINT, MID_POINT = 0.2, 1.0, 0.6
+LOW_POINT, HIGH_POINT, MID_POINT, OVER_POINT = 0.2, 1.0, 0.6, 1.08
 
 RAMP_FIRST = 0.1
 RAMP_LAST = 1.1
 RAMP_STEPS_PER_CODE = 16
 
-WINDOW_FIRST = 0.96
-WINDOW_STEP = 0.0005
-WINDOW_POINTS = 161
+WINDOW_POINTS = 81
+
+# RC at code 12 of the kit's highest- and lowest-RC parts, from the model
+# bench's block runs on the extracted core: ss, high res and cap, 1.62 V,
+# 85 C (`signoff sim signoff/lumtick.toml model --corner ss_cold`, its
+# 1.62 V and 85 C point, the same part as `--at temp=85`), and ff, low res
+# and cap, 1.98 V, -40 C (`--corner ff_hot --at temp=-40`).
+RC12_HIGHEST = 5.218265e-6
+RC12_LOWEST = 2.880491e-6
 
 # Offset row's 3-sigma figure in the key parameters table: offset bench, 30
 # mismatch samples at tt, CI run of commit 9f88028 with the extracted core.
@@ -53,10 +60,14 @@ OFFSET_TERM_PCT = OFFSET_3SIGMA_LSB * LSB_MV * GAIN_PER_MV_PCT
 # Parameter file
 # -----------------------------------------------------------------------------
 
-SCALARS = ("vref_diff", "ota_gain", "ota_out_min", "ota_out_max", "vcm_out", "ramp_delay",
-           "coupling_ratio", "comp_offset", "comp_delay", "droop")
-RC_NAMES = tuple(f"rc_{code:02d}" for code in range(32))
-NAMES = ("corner",) + SCALARS + RC_NAMES
+SCALARS = ("vref_diff", "ramp_delay", "coupling_ratio", "comp_offset", "comp_delay", "droop")
+CODES = 32
+OTA_POINTS = 33
+RC_NAMES = tuple(f"rc_{code:02d}" for code in range(CODES))
+SHIFT_NAMES = tuple(f"delay_shift_{code:02d}" for code in range(CODES))
+LEVEL_NAMES = tuple(f"ota_level_{point:02d}" for point in range(OTA_POINTS))
+GAIN_NAMES = tuple(f"ota_gain_{point:02d}" for point in range(OTA_POINTS))
+NAMES = ("corner",) + SCALARS + RC_NAMES + SHIFT_NAMES + LEVEL_NAMES + GAIN_NAMES
 
 
 class ModelRunError(Exception):
@@ -107,8 +118,14 @@ def write_include(values, source, path):
     width = max(len(name) for name in SCALARS)
     for name in SCALARS:
         lines.append(f"        analog.{name:<{width}} = {values[name]!r};")
-    for code, name in enumerate(RC_NAMES):
-        lines.append(f"        analog.rc[{code}] = {values[name]!r};")
+    for code in range(CODES):
+        lines.append(f"        analog.rc[{code}] = {values[RC_NAMES[code]]!r};")
+        lines.append(f"        analog.delay_shift[{code}] = {values[SHIFT_NAMES[code]]!r};")
+    lines.append(f"        analog.ota_points = {OTA_POINTS};")
+    for point in range(OTA_POINTS):
+        lines.append(f"        analog.ota_level[{point}] = {values[LEVEL_NAMES[point]]!r};")
+        lines.append(f"        analog.ota_gain_at[{point}] = {values[GAIN_NAMES[point]]!r};")
+    lines.append("        analog.prepare();")
     lines.append("    endtask")
     path.write_text("\n".join(lines) + "\n")
 
@@ -158,6 +175,7 @@ LINES = {
     "trim": (int,),
     "point": (float, int, float),
     "window": (float, int, int, float, int, float),
+    "margin": (float, float),
 }
 
 
@@ -246,8 +264,9 @@ def ramp_figures(image, work):
                        ramp_step=repr(step), ramp_points=points)
     found = read_results(results)
     (trim_code,), = only(found, "trim", results)
-    only(found, "point", results, 2)
+    only(found, "point", results, 3)
     low, high = point(found, LOW_POINT, results), point(found, HIGH_POINT, results)
+    over = point(found, OVER_POINT, results)
 
     try:
         volts, codes = linearity.read_ramp(record.read_text())
@@ -264,6 +283,8 @@ def ramp_figures(image, work):
         "trim_code": trim_code,
         "gain_error_pct": gain_error(low[2], high[2]),
         "gain_error_integer_pct": gain_error(low[1], high[1]),
+        "code_108": over[1],
+        "code_108_real": over[2] if math.isfinite(over[2]) else None,
     }
 
 
@@ -279,26 +300,54 @@ def bypass_figures(image, work):
     return {"midscale_code": middle[1], "midscale_code_real": middle[2]}
 
 
-def window_figures(image, work, points=WINDOW_POINTS):
+def window_bounds(values, code, highest=RC12_HIGHEST, lowest=RC12_LOWEST):
+    """RC scales that move the landing one code each way from code, kept
+    inside the kit's RC extremes at code 12. A part at or past an extreme
+    (a supply or temperature between the corners can move RC a little
+    further) keeps only the side that leads back inside."""
+    rc = [values[name] for name in RC_NAMES]
+    faster = rc[code] / rc[code + 1] if code < CODES - 1 else rc[code - 1] / rc[code]
+    slower = rc[code] / rc[code - 1] if code > 0 else rc[code + 1] / rc[code]
+    first = min(max(faster, lowest / rc[12]), 1.0)
+    last = max(min(slower, highest / rc[12]), 1.0)
+    return first, last
+
+
+def window_figures(image, work, values, code, points=WINDOW_POINTS):
     """Gain error after trim over the RC sweep, with the offset term."""
-    results = simulate(image, work, "window", window_first=repr(WINDOW_FIRST),
-                       window_step=repr(WINDOW_STEP), window_points=points)
+    first, last = window_bounds(values, code)
+    step = (last - first) / (points - 1)
+    results = simulate(image, work, "window", window_first=repr(first),
+                       window_step=repr(step), window_points=points)
     found = read_results(results)
     window = only(found, "window", results, points)
     for index, item in enumerate(window):
-        if abs(item[0] - (WINDOW_FIRST + index * WINDOW_STEP)) > 1e-6:
+        if abs(item[0] - (first + index * step)) > 1e-6:
             raise ModelRunError(f"{results}: window point {index} at scale {item[0]}")
     gains = [gain_error(item[3], item[5]) for item in window]
     landing = [item[1] for item in window]
+    result = {"window_rc_low_pct": 100.0 * (first - 1.0), "window_rc_high_pct": 100.0 * (last - 1.0)}
     if None in gains:
-        return {"window_uncrossed": gains.count(None)}
-    return {
+        result["window_uncrossed"] = gains.count(None)
+        return result
+    result.update({
         "window_low_pct": min(gains) - OFFSET_TERM_PCT,
         "window_high_pct": max(gains) + OFFSET_TERM_PCT,
         "window_low_search_pct": min(gains),
         "window_high_search_pct": max(gains),
         "window_codes": f"{min(landing)}-{max(landing)}",
-    }
+    })
+    return result
+
+
+def margin_figures(image, work):
+    """How far every RC can move, in %, before the search runs out of code:
+    down until the ramp at code 31 crosses at the last kept count, up until
+    the ramp at code 0 does."""
+    results = simulate(image, work, "margin")
+    found = read_results(results)
+    (top, bottom), = only(found, "margin", results)
+    return {"code31_margin_pct": 100.0 * (1.0 - top), "code0_margin_pct": 100.0 * (bottom - 1.0)}
 
 
 def run(parameters, work):
@@ -308,7 +357,8 @@ def run(parameters, work):
     result = {"corner": values["corner"]}
     result.update(ramp_figures(image, work))
     result.update(bypass_figures(image, work))
-    result.update(window_figures(image, work))
+    result.update(window_figures(image, work, values, result["trim_code"]))
+    result.update(margin_figures(image, work))
     return result
 
 

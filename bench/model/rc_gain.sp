@@ -1,23 +1,25 @@
-* rc_gain.sp   Integrator RC at every code, OTA gain and swing
+* rc_gain.sp   Integrator RC and lag at every code, OTA characteristic
 * ============================================================================
 * Both references sit at VCM and carry only the difference dm, so the
 * integrator rests at its symmetric operating point with the reset open.
 * RC is read as the trim bench reads it, from the quadrature output at
-* 10 kHz per volt of difference at the reference pins. The OTA's finite
-* bandwidth costs a ramp about 0.3 % of its slope, and this reading keeps
-* most of that loss, while the network alone (rc_network_code12, the current
-* through the input resistors over the rate across the banks) leaves it out.
-* The OTA gain is the output difference over the difference of the virtual
-* grounds at 1 Hz, read through the integrator's own ports with the
-* common-mode loop closed.
+* 10 kHz per volt of difference at the reference pins. The network alone
+* (rc_network_code12, the current through the input resistors over the rate
+* across the banks) leaves out the OTA's share of the slope.
 *
-* For the swing, a servo sets the output difference to a target at DC
-* through the references. Its low-pass (1 GOhm, 1 F) leaves it open at 1 Hz,
-* so the AC gain at each target is the OTA's small-signal gain there. Each
-* edge of the range is bisected to the target where that gain falls to half
-* of its value at the balance. Every operating point of this circuit needs
-* gmin stepping (about 0.5 s), so the search takes eleven a side instead of
-* a fine DC sweep.
+* The lag of the closed integrator at each code is the first-order time
+* constant of its response at 310 kHz, lag = -Re(1/H)/(w Im(1/H)). There the
+* finite-gain leak adds under 0.05 ns and the second-order terms under 0.3 %.
+* The input resistors' own delay is in it, so the model takes only its
+* change from code to code.
+*
+* For the OTA characteristic a servo sets the output difference to a target
+* at DC through the references. Its low-pass (1 GOhm, 1 F) leaves it open at
+* 1 Hz, so the AC gain at each target is the OTA's incremental gain there,
+* the output difference over the difference of the virtual grounds. The
+* ramp only rises from the reset level and the circuit is symmetric, so the
+* targets run from 0 to 1.6 V, where VON reaches VSS. Every operating point
+* needs gmin stepping (about 0.7 s with its AC point), so the step is 50 mV.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -95,23 +97,17 @@ save v(op) v(on) v(vrefp) v(vrefn) v(xint.xloop.vgp) v(xint.xloop.vgn)
 
 * Loop variables live in the const plot, which every later plot can see
 setplot const
-let freq = 10e3
 let k = 0
 let bit = 0
-let s = 0
 let n = 0
-let middle = 0
-let target = 0
+let level = 0
 let gain0 = 0
-let sides = vector(2)
-let sides[0] = 1
-let sides[1] = -1
-let inner = 0
-let outer = 0
-let edges = vector(4)
+let last = 0
+let points = 33
+let step = 0.05
 
 * ----------------------------------------------------------------------------
-* RC at every code
+* RC and lag at every code
 * ----------------------------------------------------------------------------
 while k < 32
   let bit = floor(k/16) - 2*floor(k/32)
@@ -124,21 +120,25 @@ while k < 32
   alter vb1 dc = $&bit
   let bit = k - 2*floor(k/2)
   alter vb0 dc = $&bit
-  ac lin 1 10k 10k
+  ac lin 3 10k 310k
   let vrd = v(vrefp) - v(vrefn)
   let vgd = v(xint.xloop.vgn) - v(xint.xloop.vgp)
   let vod = v(op) - v(on)
-  let rc = -1/(2*pi*freq*imag(vod/vrd))
+  let inverse = vrd/vod
+  let omega = 2*pi*real(frequency)
+  let rc = -1/(omega[0]*imag(vod[0]/vrd[0]))
+  let lag = -real(inverse[2])/(omega[2]*imag(inverse[2]))
   echo "rc_code$&k = $&rc"
+  echo "lag_code$&k = $&lag"
   if k = 12
-    let rc_network = imag((vrd - vgd)/(vgd + vod))/(2*pi*freq)
+    let rc_network = imag((vrd[0] - vgd[0])/(vgd[0] + vod[0]))/omega[0]
     echo "rc_network_code12 = $&rc_network"
   end
   let k = k + 1
 end
 
 * ----------------------------------------------------------------------------
-* OTA gain and swing at code 12
+* OTA characteristic at code 12
 * ----------------------------------------------------------------------------
 alterparam servo = 1
 reset
@@ -148,56 +148,37 @@ alter vb2 dc = 1
 alter vb1 dc = 0
 alter vb0 dc = 0
 
-ac lin 1 1 1
-let gain0 = mag((v(op) - v(on))/(v(xint.xloop.vgn) - v(xint.xloop.vgp)))
-echo "ota_gain = $&gain0"
 op
 let vcm_out = (v(op) + v(on))/2
 echo "vcm_out = $&vcm_out"
 
-* Bisection of each edge over target differences of 0 to 1.8 V. The AC
-* plots hold no DC levels, so each edge's outputs come from one more op.
-let s = 0
-while s < 2
-  let inner = 0
-  let outer = 1.8
-  let n = 0
-  while n < 10
-    let middle = (inner + outer)/2
-    let target = sides[s]*middle
-    alter vtg dc = $&target
-    ac lin 1 1 1
-    let gain = mag((v(op) - v(on))/(v(xint.xloop.vgn) - v(xint.xloop.vgp)))
-    if gain >= gain0/2
-      let inner = middle
-    else
-      let outer = middle
-    end
-    let n = n + 1
+while n < points
+  let level = n*step
+  alter vtg dc = $&level
+  ac lin 1 1 1
+  let gain = mag((v(op) - v(on))/(v(xint.xloop.vgn) - v(xint.xloop.vgp)))
+  if n = 0
+    let gain0 = gain
+    echo "ota_gain_ramp_low = $&gain"
   end
-  if inner = 0
-    echo "no target keeps half the gain on side $&s"
-    quit 1
+  if n = 20
+    echo "ota_gain_ramp_high = $&gain"
   end
-  if outer = 1.8
-    echo "half the gain is kept at a 1.8 V target on side $&s"
-    quit 1
+  if n < 10
+    echo "ota_level_0$&n = $&level"
+    echo "ota_gain_0$&n = $&gain"
+  else
+    echo "ota_level_$&n = $&level"
+    echo "ota_gain_$&n = $&gain"
   end
-  let target = sides[s]*inner
-  alter vtg dc = $&target
-  op
-  let edges[2*s] = v(op)
-  let edges[2*s + 1] = v(on)
-  let edge_op = v(op)
-  let edge_on = v(on)
-  echo "edge $&s at target $&target: op $&edge_op, on $&edge_on"
-  let s = s + 1
+  let last = gain
+  let n = n + 1
 end
 
-* Range that both outputs keep
-let ota_out_max = min(edges[0], edges[3])
-let ota_out_min = max(edges[1], edges[2])
-echo "ota_out_max = $&ota_out_max"
-echo "ota_out_min = $&ota_out_min"
+* The swept range must reach the collapse of the gain
+if last >= gain0/10
+  echo "the gain at the last target is still $&last, above a tenth of its balance value"
+  quit 1
+end
 .endc
 .end

@@ -49,9 +49,10 @@ def main():
     # Model figures. A gain figure is left out when a ramp timed out before
     # its crossing, so its row reads as not measured.
     for name in ("inl_lsb", "dnl_lsb", "missing_codes", "trim_code", "gain_error_pct",
-                 "gain_error_integer_pct", "window_low_pct", "window_high_pct",
-                 "window_low_search_pct", "window_high_search_pct", "window_codes",
-                 "window_uncrossed"):
+                 "gain_error_integer_pct", "code_108", "code_108_real", "window_rc_low_pct",
+                 "window_rc_high_pct", "window_low_pct", "window_high_pct", "window_low_search_pct",
+                 "window_high_search_pct", "window_codes", "window_uncrossed", "code31_margin_pct",
+                 "code0_margin_pct"):
         if model.get(name) is not None:
             show(name, model[name])
 
