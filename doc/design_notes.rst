@@ -546,6 +546,44 @@ code 0, and the sweep's upper edge reads +3.85 %, because parts with up to
 4 % more RC than that corner lie beyond the code range (RC at code 0 is
 3.977 us there, note 9.1).
 
+8.7 A timed-out ramp read as full scale
+---------------------------------------
+
+A code of 255 at 1.1 V proved nothing about the top of the ramp, because a
+ramp that never crosses also stops at 255. At tt, 1.62 V and 85 C the warm
+conversion at 1.1 V is such a time-out: the preamplifier crossed 257.16
+periods after the ramp start, after the timeout decision but before the
+reset, so a check that only asked for a crossing passed it. The convert
+bench now adds a trimmed conversion at 1.08 V (ideal code 250.9), and
+bench/measure_convert.py fails unless its crossing lies within -0.5 to
++1.5 periods of its code, where the converter's own crossings lie 0.1 to
+1.0 periods behind. It read 248 at tt and 251 at tt, 1.62 V and 85 C
+(convert bench, extracted core).
+
+8.8 Preamplifier read at the ramp end
+-------------------------------------
+
+A crossing must hold until the ramp stops. Read at the rst_int edge, that
+check had 0.15 ns of margin, because the reset pulls the preamplifier
+output through zero that soon after the edge (down to -0.11 V at 1.62 V
+and 85 C). The output is now read half a period before the edge, where
+every conversion reads +0.10 to +0.17 V.
+
+8.9 Trim bench away from the real reference levels
+--------------------------------------------------
+
+The trim bench read RC in AC with both references at VCM, because the
+integrator has no DC feedback while it integrates. There the reference
+switches have their least gate drive, so at ss_cold the reading was
+0.85 % above a ramp at 1.05 and 0.55 V. RC is now the slope of a 3.6 us
+ramp after the reset release, through the 100 Ohm sources and the drawn
+VCM divider, referred to the source difference. At tt and ff_hot it reads
+0.2 % higher than before, because the divider's 5.5 uA drops 1.1 mV in the
+two sources, as it does in the converter. The reach rows read 4.0545 us
+(ff_hot at -40 C, at least 4.0 us) and 3.9006 us (ss_cold at 85 C, at
+most 4.0 us), and span and step moved by less than 0.02 points (trim
+bench, extracted core, each point run alone).
+
 9. Crossed corners
 ==================
 
@@ -780,14 +818,16 @@ The ports are now buffered with buf_2, which gives the figures above.
 12. Decision noise over its budget
 ==================================
 
-The plan budgets about 0.15 mV rms of noise at the decision, from the hold
-and auto-zero kT/C and the input resistors over the ramp. The noise bench
-takes each term from a .noise run of its block at the state in which it is
-sampled, refers it to the held input difference, and adds the terms as
-independent. ngspice has no periodic noise analysis and its devices are
-silent in transient, so the figures are estimates. The bench also checks
-that one input-resistor segment shows 4kTR in .noise, and it does (ratio
-1.00 at every corner).
+The design budgets allow about 0.15 mV rms of noise at the decision, from
+the hold and auto-zero kT/C and the input resistors over the ramp (lumtick
+design budgets, section 2). The noise bench takes each term from a .noise
+run of its block at the state in which it is sampled, refers it to the
+held input difference, and adds the terms as independent. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the
+figures are estimates. The deck writes the spectra and the measured
+weights and couplings, and bench/noise_figures.py does the arithmetic. The
+bench also checks that one input-resistor segment shows 4kTR in .noise,
+and it does (ratio 1.00 at every corner).
 
 The terms are given in the table below, in uV rms at the converter input
 (``signoff sim signoff/lumtick.toml noise`` at each corner, schematic
@@ -803,62 +843,83 @@ sampler and comparator, extracted integrator core).
    * - Hold kT/C (2 x 2 pF, 10 kOhm source)
      - 65
      - 52
-     - 75
-   * - Auto-zero sample of the preamplifier inputs, to 100 GHz
-     - 1578
-     - 1176
-     - 1878
-   * - The same, to 1 GHz
-     - 869
-     - 538
-     - 1068
-   * - Preamplifier while comparing
-     - 501
-     - 491
-     - 621
+     - 76
+   * - Frozen charge of the preamplifier inputs, sampler in hold
+     - 370
+     - 157
+     - 472
+   * - Preamplifier while comparing, auto-zero returns open
+     - 218
+     - 169
+     - 281
    * - Integrator (resistors and OTA) over 128 periods
      - 207
-     - 196
+     - 197
      - 234
-   * - Sum of squares, full band
-     - 1670
-     - 1291
-     - 1993
+   * - Sum of squares
+     - 481
+     - 307
+     - 602
+   * - Gain term of the calibration, rms
+     - 0.096 %
+     - 0.061 %
+     - 0.120 %
+   * - Single conversion, rms
+     - 0.12 LSB
+     - 0.08 LSB
+     - 0.15 LSB
 
-The budget missed the auto-zero term. In auto-zero each preamplifier half
-is a diode-connected input device, so its inputs carry the device's own
-noise over the loop's bandwidth on top of kT/C, and the noise is frozen
-when the switches open. The coupling network then passes only 0.25 of the
-held difference to those inputs (Cc against Cc + Cr + the gates), so a
-noise voltage there is four times larger at the converter input. Above
-1 GHz the plates' series resistance and the bench's reference sources
-still add to the node, and the part below 1 GHz is given as the lower
-bound of the term.
+The budget missed the preamplifier's own noise. In auto-zero each
+preamplifier half is a diode-connected input device, so its inputs carry
+the device's noise over the loop's bandwidth on top of kT/C, and the
+charge is frozen when the switches open. The total is two to four times
+the budget, and the stretch row decision_noise_gain stays missed.
 
-At 0.2 % of gain per mV at the converter input, the full-band figure is a
-random gain term of 0.26 to 0.40 % rms in the calibration (0.8 to 1.2 % at
-3 sigma), against the budget's 0.1 % at 3 sigma. A single conversion sees
-0.33 to 0.51 LSB rms. The calibration threshold is then blurred by that
-term, so a part whose crossing lies near the threshold can land one code
-either way, and the landing window grows by the noise term at each edge.
+12.1 Noise referred through the wrong coupling
+----------------------------------------------
 
-The bench itself failed twice on the way. Its first figures read every
+The first noise bench read 1.29 to 1.99 mV at the converter input, about
+three times too high, for two reasons. It referred the noise of the
+preamplifier inputs through Cc/Ctot (0.255, a step at cp and cn with no
+swap), while the swap moves cp - cn by twice the held difference, so the
+held input reaches those inputs through 2a Cc/Ctot, which equals Cr/Ctot.
+It also integrated the voltage of the floating inputs to 100 GHz, while
+the auto-zero freezes their charge. Above 1 GHz that voltage carries the
+noise of the plate drivers, which moves the plates and the inputs together
+and cancels in the charge.
+
+The bench now integrates the charge-weighted output V(X) - kc V(cp) -
+kr V(rp), with the weights kc = Cc/Ctot and kr = Cr/Ctot measured in the
+deck (0.306 and 0.578 at tt, Cr/Cc = 1.889). It measures the coupling of
+the held difference in a transient with the swap (0.486 at tt) and with a
+step of the ramp plates (0.487), and the script fails when the two differ
+by more than 5 %, so a coupling taken without the swap is caught. The
+frozen charge is referred through Cr alone (q/Cr), because at the crossing
+the preamplifier's inputs and outputs are back at their auto-zero levels,
+so only the plates balance the charge. The transient couplings are lower
+than Cr/Ctot by the Miller charge of the input devices' gate-drain
+capacitance, which is gone at the crossing. Referred through them instead,
+the totals would be 11 % higher (535, 321 and 683 uV). The comparing term
+is taken with the auto-zero returns open at AC (1 GH), so the switches'
+kT/C is counted only once, and the auto-zero term with the sampler in
+hold, so the hold noise does not leak into it.
+
+The bench met four more failures on the way. Its first figures read every
 term from the first .noise run, because ngspice numbers its noise plots in
-the order of the runs and the deck switched to noise1 and noise2 each time.
-The resistor check then read 0.34 of 4kTR, which gave it away, and the deck
-now names each run's own plots. At ss_cold the coupling transient then
-stalled for over ten minutes on the 1 GH loop-break inductors and 1 F
-capacitors of the open preamplifier, which the other runs need. The deck
-now alters them to a short and 1 fF before the transient, and the bench
-takes under 0.3 min a corner.
+the order of the runs, and the resistor check then read 0.34 of 4kTR. At
+ss_cold the coupling transient stalled on the 1 GH and 1 F loop-break
+parts of the open preamplifier, which are now altered to a short and
+1 fF before the transient. In the rebuilt bench the noise copy of the
+comparator first had its preamplifier output on the net op of the
+integrator, so the preamplifier gain read 3.7 instead of 33 and the
+comparing term 1.4 mV, and the copy's outputs now have their own names.
+A .noise run whose input source has no AC value aborts, so every noise
+input source carries ac 0, and an aborted run fails the bench because its
+total is missing.
 
-The comparator was not changed in this release. Scaling Cc and Cr by four
-lowers the term by about half, because the auto-zero noise falls with the
-square root of the inputs' capacitance while the coupling loss improves.
-Limiting the auto-zero loop's bandwidth alone leaves the kT/C of the
-inputs through the switches, about 650 uV at the converter input. The fix
-is a comparator with larger coupling capacitors and less attenuation of
-the held difference, and it stands as an open item in signoff/pending.
+The hold capacitors float to about 0.9 V in the auto-zero runs, not to
+their sampled levels, because .noise has no hold state. Flicker noise
+between 1 and 10 kHz is counted as frozen (5 to 10 uV).
 
 13. Block runs of the model bench
 =================================

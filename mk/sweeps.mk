@@ -3,7 +3,7 @@
 # =============================================================================
 
 CROSSINGS         := bench/crossings.toml
-CROSSING_BENCHES  := trim stability startup offset opbias wakecode powerdown
+CROSSING_BENCHES  := trim stability startup offset opbias wakecode powerdown model
 CROSSING_DIR      := build/crossings
 MISMATCH_SAMPLES  := 6
 MISMATCH_DIR      := build/mismatch
@@ -14,7 +14,8 @@ MISMATCH_DIR      := build/mismatch
 # Short benches at the crossed corners
 # -----------------------------------------------------------------------------
 # Every bench runs at every corner of bench/crossings.toml, the locked ones
-# included. A bench that fails is listed at the end and fails the target.
+# included, and the model bench also at 1.62 V and 85 C from each, as its
+# rows ask. A bench that fails is listed at the end and fails the target.
 
 crossings: build
 	@mkdir -p $(CROSSING_DIR)
@@ -23,7 +24,7 @@ crossings: build
 	    echo "crossings: $$bench"; \
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --samples 0 > $(CROSSING_DIR)/$$bench.log 2>&1 \
 	        || failed="$$failed $$bench"; \
-	    grep -v ' settles at ' $(CROSSING_DIR)/$$bench.log | grep -E '^(row|[a-z]+ [a-z_0-9]+( temp=[-0-9]+)?:)'; \
+	    grep -v ' settles at ' $(CROSSING_DIR)/$$bench.log | grep -E '^(row|[a-z]+ [a-z_0-9]+( [a-z]+=[-0-9.]+)*:)'; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
 

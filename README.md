@@ -129,13 +129,25 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 | Command | What it does |
 |---|---|
-| `make run` | a cold wake-up and trimmed conversions at the typical corner, printing the codes and the trim code |
+| `make run` | the convert bench at tt: a cold wake-up, trimmed, CAL_BYPASS and warm conversions (table below) |
 | `make layout` | draws the integrator core into build/gds/lt_core.gds (`make layout-png` renews the layout plot) |
 | `make test` | the Icarus tests of the sequencer and the pytest cases, then `signoff run`, whole, on signoff/lumtick.toml and signoff/lumtick_core.toml |
 | `make crossings` | the short benches at the crossed corners of bench/crossings.toml, outside CI |
 | `make mismatch` | the convert bench at tt over six mismatch samples, with each sample's gain after trim, outside CI |
 | `make flow` | the stock OpenROAD flow of the sequencer into build/flow, printing its slack and violations |
 | `make plots` | renews the datasheet plots from the outputs of a sign-off run (`PLOT_RUN`, by default build/signoff/lumtick); needs matplotlib |
+
+`make run` takes 21 to 43 minutes on one core, depending on the machine's load, and prints the figures of the convert bench at tt. The codes are given in the table below with their ideal values at zero gain error. The record of the run (EN, VALID, DONE, the reset, DOUT and TRIM as numbers, the preamplifier output and both integrator outputs) is written to build/signoff/lumtick.sim.convert/spec/convert/tt/convert.dat, with the deck and the ngspice log beside it. The run simulates the integrator core as its extracted layout and the sampler, comparator, bank switches and bias as schematics, so its rows print "on the schematic" and its last line names those schematic blocks.
+
+| Figure | Conversion | Ideal |
+|---|---|---|
+| trim_code | landing code of the cold wake-up's search | 12 at tt |
+| wake_us | EN to the first valid code at 0.6 V | at most 45 us |
+| code_02, code_06, code_10 | trimmed codes at 0.2, 0.6 and 1.0 V | 25.6, 128, 230.4 |
+| code_108, real_code_108 | trimmed code at 1.08 V, and its real-valued code | 250.9 |
+| gain_error_pct, gain_error_integer_pct | gain error after trim from 0.2 and 1.0 V, real-valued and integer codes | 0 |
+| gain_error_untrimmed_pct | the same with CAL_BYPASS at code 12 | 0 |
+| warm_code, warm_wake_us | code of a warm wake-up at 1.1 V, and its time from EN | 255, at most 12 us |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
