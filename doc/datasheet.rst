@@ -229,7 +229,7 @@ The table below gives every row of the specification with its worst value
 over the corners at which it is judged: tt (1.8 V, 25 C), ss_cold (1.62 V,
 -40 C, high resistance and capacitance) and ff_hot (1.98 V, 85 C, low
 resistance and capacitance). Every figure comes from ``signoff run`` inside
-.ci/run on commit 42b7162 in a fresh clone. "Extracted core" marks a
+.ci/run on commit a1a9ffd in a fresh clone. "Extracted core" marks a
 bench that holds the drawn integrator core as its extracted layout
 (capacitance only), with the other blocks as schematics with junction areas
 and estimated wire loads. "Schematic" marks a bench without the core, and
@@ -246,7 +246,7 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - Netlist
    * - Gain error after trim, from conversions at 0.2 and 1.0 V (real-valued codes)
      - +-2 %FS
-     - +0.93 %FS (ss_cold -0.86, ff_hot +0.18)
+     - -1.16 %FS (ss_cold -0.86, ff_hot +0.18)
      - tt
      - extracted core
    * - Offset, 30 mismatch samples, 3 sigma about the mean
@@ -271,37 +271,37 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - extracted core
    * - INL over a full input ramp
      - at most 1 LSB (stretch 0.5)
-     - 0.072 LSB (ss_cold 0.049, ff_hot 0.066)
-     - tt
+     - 0.083 LSB (tt 0.071, ss_cold 0.081)
+     - ff_hot
      - model
    * - DNL over a full input ramp
      - at most 0.5 LSB
-     - 0.060 LSB (tt 0.051, ss_cold 0.054)
+     - 0.060 LSB (tt 0.053, ss_cold 0.054)
      - ff_hot
      - model
    * - Trim span each side of the centre RC
      - at least 30 %
-     - 30.58 %
+     - 30.57 %
      - ff_hot
      - extracted core
    * - Largest trim step
      - at most 2 %
-     - 1.976 %
+     - 1.977 %
      - ss_cold
      - extracted core
    * - Code error of trimmed conversions at 0.2, 0.6 and 1.0 V
      - at most 6 LSB
-     - 2.4 LSB (tt 1.6, ff_hot 0.6)
-     - ss_cold
+     - 2.4 LSB (ss_cold 2.4, ff_hot 0.6)
+     - tt
      - extracted core
    * - Integrator phase margin, codes 0 and 31, integrating and in reset
      - at least 60 deg
-     - 70.8 deg
+     - 70.7 deg
      - ff_hot
      - extracted core
    * - CMFB phase margin
      - at least 45 deg
-     - 70.1 deg
+     - 75.3 deg
      - ff_hot
      - extracted core
    * - Preamplifier phase margin in auto-zero
@@ -311,12 +311,12 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - extracted core
    * - Start-up of integrator and preamplifier, from either rail and from power-down
      - at most 3 us
-     - 2.37 us
+     - 2.34 us
      - ss_cold
      - extracted core
    * - Model against transistors, code at mid-scale (CAL_BYPASS)
      - at most 1 LSB
-     - 0 LSB at every corner (real-valued codes within 0.10)
+     - 0 LSB at every corner (real-valued codes within 0.07)
      - all
      - model and extracted core
    * - Logic bench: failures, checks, unknown outputs after reset
@@ -326,7 +326,7 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - RTL and model
    * - Sequencer flow: setup slack, hold slack, violations
      - at least 0 ns, 0 ns, 0
-     - 3.231 ns, 0.158 ns, 0
+     - 3.203 ns, 0.142 ns, 0
      - slow, fast
      - routed layout
    * - Gain error before trim (CAL_BYPASS, code 12), printed
@@ -336,7 +336,7 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - extracted core
    * - Warm wake-up with KEEP to a full-scale code (stretch)
      - at most 12 us
-     - 11.25 us
+     - 11.25 us (codes 253, 254 and 255)
      - ff_hot
      - extracted core
 
@@ -353,12 +353,12 @@ The project's own rows are given in the table below, from the same run.
      - Netlist
    * - RC at code 31 of a low-RC part at -40 C
      - at least 4.0 us
-     - 4.047 us
+     - 4.055 us
      - ff_hot at -40 C
      - extracted core
    * - RC at code 0 of a high-RC part at 85 C
      - at most 4.0 us
-     - 3.902 us
+     - 3.901 us
      - ss_cold at 85 C
      - extracted core
    * - IBIAS current against the 10 uA reference, end of the wake phase
@@ -378,17 +378,17 @@ The project's own rows are given in the table below, from the same run.
      - extracted core
    * - Landing window of the calibration with the offset term, low edge
      - at least -2 %
-     - -1.87 % (tt -1.64, ff_hot -1.04)
+     - -1.94 % (tt -1.58, ff_hot -0.98)
      - ss_cold
      - model
    * - Landing window of the calibration with the offset term, high edge
      - at most 2 %
-     - +1.71 % (tt +1.45, ff_hot +1.56)
-     - ss_cold
+     - +1.63 % (tt +1.44, ss_cold +1.62)
+     - ff_hot
      - model
    * - Largest bank step, 30 MIM mismatch samples, 3 sigma (stretch)
      - at most 2 %
-     - 1.989 %
+     - 1.991 %
      - tt
      - extracted core
    * - Noise of an input-resistor segment against 4kTR
@@ -398,14 +398,47 @@ The project's own rows are given in the table below, from the same run.
      - kit model
    * - Decision noise as an rms gain term of the calibration (stretch)
      - at most 0.033 %
-     - 0.40 % (tt 0.33, ss_cold 0.26), missed
+     - 0.120 % (tt 0.096, ss_cold 0.061), missed
      - ff_hot
      - schematic comparator, extracted core
+   * - Model INL over a full input ramp at 1.62 V and 85 C
+     - at most 1 LSB
+     - 0.106 LSB (tt 0.070, ss 0.063)
+     - ff
+     - model
+   * - Model DNL over a full input ramp at 1.62 V and 85 C
+     - at most 0.5 LSB
+     - 0.063 LSB (tt 0.060, ff 0.059)
+     - ss
+     - model
+   * - OTA incremental gain at 0 V of output difference, start of the ramp
+     - at least 256
+     - 1883 (tt 2212, ss_cold 2124)
+     - ff_hot
+     - extracted core
+   * - OTA incremental gain at 1 V of output difference, end of the ramp
+     - at least 256
+     - 1463 (tt 1775, ff_hot 1499)
+     - ss_cold
+     - extracted core
+   * - The same two at 1.62 V and 85 C
+     - at least 256
+     - 1729 at 0 V, 795 at 1 V
+     - ff
+     - extracted core
+   * - Code error of a trimmed conversion at 1.08 V (ideal code 250.9)
+     - at most 6 LSB
+     - 2.88 LSB (code 248; ss_cold 249, ff_hot 251)
+     - tt
+     - extracted core
 
-The trim landed at code 13 at tt, 3 at ss_cold and 26 at ff_hot on the
-convert bench. Every row of the specification is met. The decision noise
-row is a stretch row of the project that holds the plan's budget, and it
-is missed by a factor of ten (section 6).
+The rows at 1.62 V and 85 C are judged at each of the three process
+corners with the supply at 1.62 V and the temperature at 85 C, where the
+output stage has the least room. The trim landed at code 12 at tt, 3 at
+ss_cold and 26 at ff_hot on the convert bench. Every row of the
+specification is met. The decision noise row is a stretch row of the
+project that holds the design budget (lumtick design budgets, section 2),
+and it is missed by a factor of two to four (section 6).
 
 The gain error before and after trim at each corner is shown below (convert
 bench, extracted core, same run). Before trim the nominal code 12 is used
@@ -432,13 +465,16 @@ conversions (convert bench, extracted core, same run).
 INL and DNL are judged on the real-number model (model/lt_model.sv) around
 the sequencer RTL in Icarus. Its parameters come from block runs that the
 model bench makes at each corner: the RC product at every code of the
-extracted core, the OTA's DC gain and output swing, the ramp's start, the
+extracted core, the OTA's incremental gain against its output difference
+from 0 to 1.6 V, the ramp's start and its delay at every code, the
 comparator path's offset, delay and coupling, and the sampler's droop. The
-model runs a cold wake-up with its own search and then an input ramp from
-0.1 to 1.1 V at 16 steps a code. The same bench runs one transistor-level
-CAL_BYPASS wake-up and conversion at mid-scale, and the model's code at the
-nominal code must agree with it within 1 LSB. The figures are given in the
-table below (model bench, same run).
+model integrates the OTA's virtual-ground difference along that gain, so
+it bends and stops the ramp only where the circuit does. It runs a cold
+wake-up with its own search and then an input ramp from 0.1 to 1.1 V at 16
+steps a code. The same bench runs one transistor-level CAL_BYPASS wake-up
+and conversion at mid-scale, and the model's code at the nominal code must
+agree with it within 1 LSB. The figures are given in the table below
+(model bench, same run).
 
 .. list-table::
    :header-rows: 1
@@ -448,55 +484,110 @@ table below (model bench, same run).
      - ss_cold
      - ff_hot
    * - INL (limit 1 LSB)
-     - 0.072 LSB
-     - 0.049 LSB
-     - 0.066 LSB
+     - 0.071 LSB
+     - 0.081 LSB
+     - 0.083 LSB
    * - DNL (limit 0.5 LSB)
-     - 0.051 LSB
+     - 0.053 LSB
      - 0.054 LSB
      - 0.060 LSB
    * - Missing codes
      - 0
      - 0
      - 0
-   * - OTA DC gain (block run)
-     - 2214
-     - 2124
-     - 1887
+   * - OTA incremental gain at 0 and 1 V of output difference
+     - 2212, 1775
+     - 2124, 1463
+     - 1883, 1499
    * - Mid-scale code, transistors / model (CAL_BYPASS, code 12)
      - 126 / 126
      - 157 / 157
      - 99 / 99
    * - Mid-scale real-valued code, difference
-     - 0.06
-     - 0.10
-     - 0.01
+     - 0.013
+     - 0.003
+     - 0.068
    * - Landing code of the model's search
-     - 12
+     - 13
      - 3
      - 26
    * - Gain error after trim, model
-     - -1.09 %
-     - -0.76 %
-     - +0.30 %
+     - +0.96 %
+     - -0.82 %
+     - +0.23 %
+   * - Code at 1.08 V, model (real-valued)
+     - 253.57
+     - 249.36
+     - 251.52
+   * - RC sweep of the landing window
+     - -2.04 to +2.12 %
+     - -2.56 to +2.69 %
+     - -1.61 to +1.66 %
    * - Landing window, search alone
-     - -1.15 to +0.96 %
-     - -1.38 to +1.23 %
-     - -0.56 to +1.07 %
+     - -1.09 to +0.96 %
+     - -1.45 to +1.13 %
+     - -0.50 to +1.14 %
    * - Landing window with the offset term (project rows)
-     - -1.64 to +1.45 %
-     - -1.87 to +1.71 %
-     - -1.04 to +1.56 %
+     - -1.58 to +1.44 %
+     - -1.94 to +1.62 %
+     - -0.98 to +1.63 %
 
-The INL is mostly the 1/16 LSB resolution of the ramp and the bow of the
-OTA's finite gain (64/A, 0.03 LSB). At tt the model's search lands at code
-12 where the transistors land at 13. On the convert bench the calibration
-ramp at code 13 crosses 129.51 clock periods after its start, 0.01 periods
-from the last kept crossing, so the part sits on the edge between the two
-codes, and both results lie in the window. The window scales every RC of the corner by
-0.96 to 1.04, so it holds every landing code that a part near the corner
-can reach, and adds the offset row's 3-sigma term (0.62 LSB, at 0.2 % of
-gain per mV) at each edge.
+At 1.62 V and 85 C the model reads the figures in the table below (same
+bench and run, each process corner with its own passives).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - INL, DNL
+     - 0.070, 0.060 LSB
+     - 0.063, 0.063 LSB
+     - 0.106, 0.059 LSB
+   * - OTA incremental gain at 0 and 1 V of output difference
+     - 1951, 931
+     - 2065, 1020
+     - 1729, 795
+
+A constant incremental gain A bows the transfer curve by about 64/A LSB
+after an end-point fit, so the project's rows hold the gain at both ends of
+the full-scale ramp to at least 256, a bow of 0.25 LSB. The INL is mostly
+the 1/16 LSB resolution of the ramp and that bow. The convert bench at tt,
+1.62 V and 85 C read 251 at 1.08 V, where the model read 251.85 (design
+notes, section 17).
+
+At tt the model's search lands at code 13 where the transistors land at
+12. On the convert bench the calibration ramp at code 13 crosses 129.525
+clock periods after its start, 0.025 periods past the last kept crossing,
+so the part sits on the edge between the two codes, and both results lie
+in the window. The window sweeps every RC of the corner by one code step
+either side of the corner's own, at the step of its landing code, so that
+it holds every landing position that a part near the corner can reach. It
+never goes past the kit's RC extremes, RC at code 12 of 2.880 us (low
+resistance and capacitance, ff, 1.98 V, -40 C) and 5.218 us (high, ss,
+1.62 V, 85 C). It adds the offset row's 3-sigma term (0.62 LSB, at 0.2 %
+of gain per mV) at each edge.
+
+The code range covers the kit's RC extremes with a margin, given in the
+table below (model bench runs at those two points, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Landing code
+     - Margin of the code range
+   * - Lowest RC (ff, low passives, 1.98 V, -40 C)
+     - 30
+     - RC can fall 0.62 % more before code 31 misses the last kept count
+   * - Highest RC (ss, high passives, 1.62 V, 85 C)
+     - 1
+     - RC can rise 4.0 % more before code 0 runs out
+
+The window of the highest-RC part reads -2.03 % at its low edge with the
+offset term, which no row holds.
 
 The transfer curve at tt with its DNL and INL is shown below (model, same
 run).
@@ -521,13 +612,14 @@ Mismatch of the MIM bank was run on the bankstep bench over 30 samples at
 tt. The largest step of one side's bank reads 1.989 % of its centre
 capacitance at 3 sigma (stretch row, at most 2 %, extracted core, same
 run). The kit's models give MIM mismatch as 0.47 % um over the square root
-of the area, which is six times below the 2.8 % that the plan assumed. With
-that figure the 15 to 16 transition would reach about 2.07 % at 3 sigma.
+of the area, which is six times below the 2.8 % that the design budgets
+assumed (lumtick design budgets, section 3). With that figure the 15 to 16
+transition would reach about 2.07 % at 3 sigma.
 
 Six mismatch samples of the whole converter at tt (``make mismatch``,
 extracted core, outside CI) read -1.03 to +1.15 % of gain after trim, with
-landing codes 12 and 13, all inside the landing window with the offset
-term.
+landing codes 12 and 13, on an earlier circuit (before the CMFB finger
+change and the model's changes of this release). They were not rerun.
 
 Noise at the decision is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The noise
@@ -546,44 +638,43 @@ comparator, extracted integrator core, same run).
      - 65
      - 52
      - 75
-   * - Auto-zero sample of the preamplifier inputs, to 100 GHz
-     - 1578
-     - 1176
-     - 1878
-   * - The same, to 1 GHz (lower bound)
-     - 869
-     - 538
-     - 1068
+   * - Charge frozen on the preamplifier inputs by the auto-zero
+     - 370
+     - 156
+     - 472
    * - Preamplifier while comparing
-     - 501
-     - 491
-     - 621
+     - 218
+     - 169
+     - 281
    * - Integrator resistors and OTA over 128 periods
      - 207
-     - 196
+     - 197
      - 234
    * - Sum of squares
-     - 1670
-     - 1291
-     - 1993
+     - 481
+     - 307
+     - 602
    * - Gain term of the calibration, rms
-     - 0.33 %
-     - 0.26 %
-     - 0.40 %
+     - 0.096 %
+     - 0.061 %
+     - 0.120 %
    * - Single conversion, rms
-     - 0.43 LSB
-     - 0.33 LSB
-     - 0.51 LSB
+     - 0.12 LSB
+     - 0.08 LSB
+     - 0.15 LSB
 
-The auto-zero sample of the preamplifier inputs dominates. It is referred
-to the input through the coupling network, which passes only a quarter of
-the held difference to those inputs. The total is about ten times the
-0.15 mV that the plan budgeted. It gives a random gain term of
-0.26 to 0.40 % rms in the calibration, which widens the landing window by
-about three times that at 3 sigma, and 0.33 to 0.51 LSB rms on a single
-conversion. This is an open item of this release (signoff/pending,
-decision_noise). The poly resistors do make their thermal noise in .noise
-(ratio to 4kTR of 1.00 at every corner).
+The charge that the auto-zero freezes on the preamplifier inputs
+dominates. It reaches the converter input through Cr (the held difference
+reaches those inputs through 2a Cc/Ctot with the swap, which equals
+Cr/Ctot), and the bench checks the coupling with the swap against a step
+of the ramp plates (0.486 and 0.487 at tt). The total is two to four times
+the 0.15 mV of the design budget (lumtick design budgets, section 2). It
+gives a random gain term of 0.061 to 0.120 % rms in the calibration, or
+0.18 to 0.36 % at 3 sigma, which the landing window of section 5 does not
+yet include, and 0.08 to 0.15 LSB rms on a single conversion. This is an
+open item of this release (signoff/pending, decision_noise). The poly
+resistors do make their thermal noise in .noise (ratio to 4kTR of 1.00 at
+every corner).
 
 7. Layout of the core
 =====================
@@ -595,7 +686,10 @@ wiring capacitance in all. The 132 MIM units of both banks form one 13 x 11
 common-centroid array with a dummy ring, in which the p and n banks and
 every bit share one centroid. The input pair and the other pairs are
 interdigitated AABBBBAA with shorted dummies, and the input and sense
-resistors are interdigitated straight strips with dummies. The core's own
+resistors are straight strips in n p p n groups with dummies, so that both
+chains of each pair share one centroid. The CMFB diodes are drawn in the
+finger width of the OTA loads that they mirror, because the kit bins its
+MOS models by finger width. The core's own
 configuration (signoff/lumtick_core.toml) requires zero DRC errors, an LVS
 match and the trim span on the extracted netlist, and the same CI run ended in SIGNOFF PASS for it.
 
@@ -620,57 +714,57 @@ table below with the CPU time of one run in the same CI run.
      - Runs
      - Time of one run
    * - convert
-     - whole converter, sequencer in d_cosim: cold wake-up, search, conversions at 0.2, 0.6 and 1.0 V, CAL_BYPASS and KEEP wake-ups
+     - whole converter, sequencer in d_cosim: cold wake-up, search, conversions at 0.2, 0.6, 1.0 and 1.08 V, CAL_BYPASS and KEEP wake-ups
      - 3 corners
-     - 20.6 to 21.3 min
+     - 42.6 to 43.0 min
    * - current
-     - one conversion with the sequencer as 240 kit cells
+     - one conversion with the sequencer as 237 kit cells
      - tt
-     - 16.1 min
+     - 21.9 min
    * - wakecode
      - CAL_BYPASS wake-up from power-down and two conversions
      - 3 corners
-     - 6.5 to 6.9 min
+     - 11.9 to 13.0 min
    * - model
      - four block decks (two at a time), the Icarus model and one transistor conversion at mid-scale
-     - 3 corners
-     - 2.4 to 3.4 min (222 to 279 s of deck CPU)
+     - 3 corners, each also at 1.62 V and 85 C
+     - 4.1 to 5.9 min
    * - startup
      - three starts of integrator and preamplifier
      - 3 corners
-     - 2.3 to 2.8 min
+     - 4.3 to 4.5 min
    * - powerdown
      - transient with EN low
      - 3 corners
-     - 2.3 to 2.7 min
+     - 4.3 to 4.9 min
    * - flow
      - OpenROAD flow of the sequencer
      - once
-     - 2.6 min
+     - 4.3 min
    * - offset
      - comparator and sampler with a bench ramp
      - 30 samples
-     - 0.2 to 0.25 min
+     - 0.3 to 0.4 min
    * - bankstep
      - bank capacitance at 32 codes
      - 30 samples
-     - 0.1 to 0.2 min
-   * - opbias, trim, stability, noise
-     - short DC, AC and .noise runs
+     - 0.15 to 0.25 min
+   * - trim, opbias, noise, stability
+     - short transient, DC, AC and .noise runs
      - 3 corners (trim 5)
-     - 0.5 min at most
+     - 1.8 min at most
    * - logic
      - nine Icarus testbenches around the model
      - once
-     - 3 s
+     - 4 s
 
-The whole run took 1,634 s of wall time on 8 cores and 157 CPU minutes of
-tools, as printed by ``.ci/run``, of which the planted faults took 297 s of
+The whole run took 3,068 s of wall time on 8 cores and 306 CPU minutes of
+tools, as printed by ``.ci/run``, of which the planted faults took 394 s of
 wall time. The times above run from the start to the end of each run's own
 folder, one ngspice thread each, with about eight runs at once, so they
-bound the CPU time of each run. A second CI run on commit 94ce001, which
-changed only documents, comments and the list of open items, gave the same
-figures and verdicts in 2,188 s of wall time with 209 CPU minutes.
+bound the CPU time of each run. The same benches took about half as long
+on the same machine in earlier runs. The 30-minute aim of CI is missed,
+and a machine with 2 cores is estimated at about 150 minutes.
 
 The sequencer is checked by nine self-checking Icarus testbenches around
 the real-number model with typed-in design values (the logic bench), on
@@ -692,9 +786,9 @@ Four planted faults are applied to a copy of the project in every
      - trim_step (17.8 %)
    * - ota_sinks_diode_connected
      - the gates of the OTA's output-stage sinks drawn to their drains, so
-       the OTA still biases with a DC gain of 32 to 38 and an output range
-       of about 0.5 to 1.1 V
-     - the model's INL (78.6, 114 and 96 LSB at tt, ss_cold and ff_hot)
+       the OTA still biases with an incremental gain of 32 to 37 at the
+       balance and 0.06 to 1.8 at 1 V of output difference
+     - the model's INL (24.3, 57.5 and 10.4 LSB at tt, ss_cold and ff_hot)
    * - layout_bank_plates_on_wrong_track
      - a bank plate strap drawn on the wrong track, shorting vgp and vgn
      - LVS of the core
@@ -704,8 +798,8 @@ Four planted faults are applied to a copy of the project in every
      - the logic bench (tb_commit_edge)
 
 The OTA fault was meant to cut the gain below 25. The miswire that keeps
-the OTA biased gives 32 to 38, and the INL row fails by far, because the
-output range shrinks too and the top 78 to 114 codes go missing.
+the OTA biased gives 32 to 37, and the INL row fails by far, because the
+gain collapses toward the top of the ramp.
 
 9. Integration notes
 ====================

@@ -499,8 +499,9 @@ samples at tt and reads a largest step of 1.991 % at 3 sigma (1.981 to
 1.991 %). The kit's models that the simulations load give MIM mismatch as
 0.47 % um over the square root of the area, or 0.047 % for a 10 x 10 um
 unit, which is six times less than the 2.8 % um of the kit's mismatch
-figure that the plan used. The row therefore does not show the margin that
-the plan's figure predicts, and the estimate below uses the larger figure.
+figure that the design budgets used (lumtick design budgets, section 3).
+The row therefore does not show the margin that the budget's figure
+predicts, and the estimate below uses the larger figure.
 
 The span of at least 30 % each side of the centre RC limits the centre
 capacitance to 15.5/0.30 = 51.7 units, so the nominal step can't fall below
@@ -1183,8 +1184,12 @@ The planted fault is the first of these. On the extracted core the model
 bench's block runs read a gain of 32 to 38 and an output range of about
 0.5 to 1.1 V, so the ramp clips before full scale and the INL row fails by
 78 to 114 LSB (CI run of commit 42b7162). The fault is caught, but not as
-the bow that the plan describes, and the gain is not below 25. It stands
-as an open item in signoff/pending.
+the bow of 64/A alone, and the gain is not below 25. It stands as an open
+item in signoff/pending. With the OTA characteristic in the model (section
+17), the fault reads a gain of 35.7 at the balance and 0.20 at 1 V of
+output difference, and an INL of 24.3, 57.5 and 10.4 LSB at tt, ss_cold
+and ff_hot (the fault's runs in the CI run of commit a1a9ffd), and 35.0 LSB
+at tt, 1.62 V and 85 C (model bench in a patched copy).
 
 16. Model bench stopped by the OTA fault
 ========================================
@@ -1199,3 +1204,136 @@ left out (their rows then read as not measured), and the INL and DNL come
 from the integer codes as before. Two pytest cases cover the timed-out
 point and a NaN elsewhere, which still fails.
 
+17. Model short of full scale at 1.62 V and 85 C
+================================================
+
+The model clipped the ramp at the output difference where the OTA's
+incremental gain had fallen to half of its value at the balance. At tt,
+1.62 V and 85 C that edge was 0.963 V, below the full-scale ramp of 1 V,
+and the model's INL read 8.9 LSB with 8 missing codes and a DNL of 1 LSB,
+while the transistors held full scale there. The INL row is judged on the
+model, so it would have failed where the circuit meets it. No locked
+corner is both hot and at 1.62 V, and no row looked there.
+
+The rc_gain deck now sweeps the incremental gain over 33 output
+differences from 0 to 1.6 V with the same servo, and stops the bench if the
+gain at 1.6 V is still above a tenth of its balance value. The model
+integrates the virtual-ground difference g(V), the integral of dV/a(V),
+and follows dV/dt = (Vref - g)/(RC (1 + 1/a)), so the ramp bends and stops
+only where the circuit does. Because time scales with RC, one table of
+tau(V) serves every code. The finite-gain term is now counted once, in the
+model. The block run divides it out of the measured slope, where it had
+already been, and the model had then applied (1 + A) RC on top, about
+0.05 % of gain.
+
+The bench prints the incremental gain at both ends of the full-scale ramp
+(0 and 1 V of output difference), which new rows hold to at least 256 at
+the three corners and at 1.62 V and 85 C from each (lumtick design
+budgets, section 3). The runs below are ``signoff sim
+signoff/lumtick.toml model --corner NAME``, which with those rows also run
+each corner at 1.62 V and 85 C, before the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - INL, DNL
+     - Gain at 0 and 1 V
+     - Landing code, gain after trim
+   * - tt
+     - 0.071, 0.053 LSB
+     - 2212, 1775
+     - 13, +0.96 %
+   * - tt, 1.62 V, 85 C
+     - 0.070, 0.060 LSB
+     - 1951, 931
+     - 11, +0.28 %
+   * - ss_cold
+     - 0.081, 0.054 LSB
+     - 2124, 1463
+     - 3, -0.82 %
+   * - ss, 1.62 V, 85 C
+     - 0.063, 0.063 LSB
+     - 2065, 1020
+     - 1, +0.01 %
+   * - ff_hot
+     - 0.083, 0.060 LSB
+     - 1883, 1499
+     - 26, +0.23 %
+   * - ff, 1.62 V, 85 C
+     - 0.106, 0.059 LSB
+     - 1729, 795
+     - 26, +0.40 %
+
+The model was checked near full scale against the transistors at tt,
+1.62 V and 85 C. The convert bench's conversion at 1.08 V read 251 with a
+real-valued code of 252.00 there, and the model read 251.85. No change of
+the ramp level, coupling ratio or references was needed, so the
+architecture was not changed.
+
+17.1 Ramp delay by code
+-----------------------
+
+The model used the ramp delay of code 12 at every code. At ss_cold the
+transistor ramp starts 13.5 ns after its release at code 3 against 10.3 ns
+at code 12, and at ff_hot 9.2 ns at code 26 against 11.7 ns. The rc_gain
+deck now prints the small-signal lag of the closed integrator at every code
+from its response at 310 kHz, and ramp_start adds a second ramp at code 0
+after a 32-cycle reset. The lag alone overstates the change with code (3.64
+against 3.23 ns from code 3 to 12 at ss_cold), because about 0.9 mV of the
+swap kick is still on the outputs at the release and decays through the
+reset path and the bank, which depends on the code. The two transient
+delays at codes 0 and 12 therefore scale the lag, by 0.81 to 0.95 over the
+runs, and a scale outside 0.5 to 1.5 stops the bench. Against transient
+ramp_start runs at code 3 (ss_cold) and code 26 (ff_hot), the model's
+delays were 0.07 and 0.03 ns long.
+
+17.2 Landing window within the kit
+----------------------------------
+
+The window scaled every RC of a corner from 0.96 to 1.04, which placed
+parts beyond the kit's RC extremes. It read -2.74 % for fast MOS with low
+RC at -40 C and +3.97 % for high RC at 85 C and 1.62 V. The sweep now runs
+one code step either side of the corner's RC, at the step of its landing
+code, and is clipped at the kit's extremes, RC at code 12 of 5.218 us (high
+resistance and capacitance, ss, 1.62 V, 85 C) and 2.880 us (low, ff,
+1.98 V, -40 C), typed in from model-bench runs at those points. The code
+range's margin at those extremes is a figure of the bench: the lowest-RC
+part's RC can still fall 0.62 % before code 31's ramp misses the last kept
+count, and the highest-RC part's can rise 4.0 % before code 0 runs out.
+The window of the highest-RC part itself reads -2.03 % at its low edge with
+the offset term, which no row holds (the locked ss_cold corner reads
+-1.94 %).
+
+17.3 Model against the convert bench
+------------------------------------
+
+The model's landing code and gain after trim were compared with the
+convert bench of the last CI run before these changes (commit 42b7162).
+The model lands at 13, 3 and 26 with +0.96, -0.82 and +0.23 %, and the
+convert bench landed at 13, 3 and 26 with +0.93, -0.86 and +0.18 %. The old
+model read -0.76 % at ss_cold. With the ss_cold parameters, setting every
+delay shift to zero leaves the gain at -0.821 %, because a start delay adds
+equally to the 0.2 and 1.0 V codes. A flat gain characteristic gives
+-0.824 %, and putting back the double-counted finite-gain term gives
+-0.778 %, which accounts for the old model's figure within 0.02 %. The
+remaining 0.03 to 0.05 % to the convert bench was not traced, and those
+convert figures came from the core before the CMFB finger change of note
+7.10.
+
+17.4 Failures of the new block runs
+-----------------------------------
+
+The first block runs stopped with no figure for two names, because ngspice
+buffers its standard output into a file but writes the gmin-stepping notes
+to standard error at once, and a note landed inside an echo line. The
+driver now writes the two streams to separate files and checks both. In
+the characteristic loop every level first printed as 0 after each AC
+analysis, because the AC plot held the vector of the servo's source named
+target, which hid the loop variable of the same name. After the model
+change two checks of tb_keep failed with code 253, because a trip level
+exactly at the ramp's reach returned a finite crossing time, and the
+comparison is strict again. The first extreme-RC run took the lowest RC
+from the wrong one of its two points (1.62 V instead of 1.98 V), and a part
+just past an extreme stopped the window step. A part at or past an extreme
+now keeps a one-sided window.

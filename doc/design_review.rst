@@ -293,3 +293,76 @@ the design notes, sections 6 to 10.
      - The record is taken on the simulator's own time points, and a
        control line off its rails voids the record.
      - pytest case of the convert measurement
+
+5. Findings of the review of the model and the noise bench
+==========================================================
+
+The release that met every binding row at the three corners was run again
+at crossings of the specification's ranges that no row covered, and its
+model and noise benches were rerun with scratch decks of the same
+netlists. The cases below failed on that release. Each fix changed a bench,
+the model or the drawn core. None changed the ramp level, the coupling
+ratio or the references, so the architecture is as reviewed before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model clipped the ramp at the output difference where the OTA's
+       incremental gain had fallen to half, 0.963 V at tt, 1.62 V and
+       85 C, below the 1 V full-scale ramp. The model's INL read 8.9 LSB
+       with 8 missing codes there, while the transistors held full scale,
+       so the INL row would have failed where the circuit meets it. A code
+       of 255 at 1.1 V was no proof, because a ramp that never crosses
+       also stops at 255.
+     - serious
+     - The model follows the OTA's measured gain against the output
+       difference and stops only where the gain runs out. The convert
+       bench adds a trimmed conversion at 1.08 V whose crossing must be
+       seen. The extracted core's CMFB diodes were redrawn, which took its
+       output common mode from 17 mV to 1.5 mV above VCM (design notes,
+       note 7.10).
+     - model bench, rows inl_hot_low_supply, dnl_hot_low_supply and the
+       four ota_gain_ramp rows at every corner and at 1.62 V and 85 C;
+       convert bench, row fullscale_code at every corner; make crossings
+   * - M2
+     - The noise bench referred the noise of the floating preamplifier
+       inputs through Cc/Ctot (0.255, a step without the swap) and
+       integrated their voltage to 100 GHz, which overstated the decision
+       noise about three times (1.29 to 1.99 mV).
+     - serious
+     - The frozen charge is integrated and referred through Cr, the swap
+       coupling and the ramp coupling are measured and must agree within
+       5 %, the comparing term runs with the auto-zero returns open and the
+       auto-zero term with the sampler in hold. The arithmetic moved to a
+       script with known-answer tests.
+     - noise bench at every corner; pytest cases of
+       bench/noise_figures.py (kT/C within 5 %, a coupling without the
+       swap caught)
+   * - M3
+     - The model used the ramp delay of code 12 at every code, 3.2 ns short
+       at code 3 at ss_cold and 2.5 ns long at code 26 at ff_hot. With the
+       delay of the landing code the ss_cold window's low edge moved to
+       -1.965 %.
+     - minor
+     - The model takes a delay for every code from the integrator's
+       small-signal lag, scaled by transient delays at codes 0 and 12, and
+       matched transient runs at codes 3 and 26 within 0.07 ns.
+     - model bench at every corner; pytest cases of the delay table
+   * - M4
+     - The landing window scaled every RC by 0.96 to 1.04, which put parts
+       beyond the kit's RC extremes and read -2.74 % and +3.97 % at two
+       crossings.
+     - minor
+     - The window runs one code step either side of the corner's RC and
+       stops at the kit's extremes. The code range's margin at those
+       extremes (0.62 % and 4.0 %) is a figure of the model bench and is
+       stated in the datasheet.
+     - model bench, rows landing_window_low and landing_window_high;
+       make crossings

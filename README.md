@@ -1,6 +1,6 @@
 # lumtick
 
-lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, built on SKY130 1.8 V devices. It converts a divided rail of 0.1 to 1.1 V, taken through a 10 kOhm source, and is powered down between conversions. A single-slope gain follows the absolute RC product of its integrator, which moves by +26 % (ss_cold) and -22 % (ff_hot) from its typical value at a fixed capacitor code (trim bench, schematic). lumtick therefore trims its own RC at each cold wake-up with the RC auto-calibration loop of a direct-conversion tuner baseband (M.-C. Kuo et al., "A 1.2 V 114 mW Dual-Band Direct-Conversion DVB-H Tuner in 0.13 um CMOS", Section IV-B). A five-step binary search sets a 5-bit feedback-capacitor code so that the ramp reaches a mid-scale bench level in 128 clock periods, and every conversion then reuses the same ramp, sampler and comparator.
+lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, built on SKY130 1.8 V devices. It converts a divided rail of 0.1 to 1.1 V, taken through a 10 kOhm source, and is powered down between conversions. A single-slope gain follows the absolute RC product of its integrator, which moves by +24.5 % (ss_cold) and -22.1 % (ff_hot) from its typical value at a fixed capacitor code (trim bench, extracted core, RC at code 12 of 4.920, 3.951 and 3.076 us). lumtick therefore trims its own RC at each cold wake-up with the RC auto-calibration loop of a direct-conversion tuner baseband (M.-C. Kuo et al., "A 1.2 V 114 mW Dual-Band Direct-Conversion DVB-H Tuner in 0.13 um CMOS", Section IV-B). A five-step binary search sets a 5-bit feedback-capacitor code so that the ramp reaches a mid-scale bench level in 128 clock periods, and every conversion then reuses the same ramp, sampler and comparator.
 
 ```
  VIN --10k--+                                   VREFP   VREFN
@@ -22,54 +22,61 @@ lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, b
 
 ## 1 Key parameters
 
-The table below gives each row of the specification, and the project's own rows, with its result from one run: `signoff run` inside `.ci/run` on commit 42b7162, in a fresh clone, which ended in SIGNOFF PASS for both configurations. The integrator core (OTA, CMFB, input and reset resistors, both MIM banks) is simulated as its extracted layout (capacitance only) in every bench that contains it. The other blocks are transistor-level schematics with junction areas and estimated wire loads, so a row reads "extracted core" where its bench contains the core, "schematic" where it does not, and "model" where the figure comes from the real-number model. Each row gives its worst value over the corners that it is judged at (tt 1.8 V 25 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C). The datasheet (doc/datasheet.rst) gives the same figures with their operating conditions.
+The table below gives each row of the specification, and the project's own rows, with its result from one run: `.ci/run` in a fresh clone of commit a1a9ffd, whose `signoff run` ended in SIGNOFF PASS for both configurations. The integrator core (OTA, CMFB, input and reset resistors, both MIM banks) is simulated as its extracted layout (capacitance only) in every bench that contains it. The other blocks are transistor-level schematics with junction areas and estimated wire loads, so a row reads "extracted core" where its bench contains the core, "schematic" where it does not, and "model" where the figure comes from the real-number model. Each row gives its worst value over the corners that it is judged at (tt 1.8 V 25 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C), and the rows marked 1.62 V, 85 C are judged at each of those process corners with the supply at 1.62 V and the temperature at 85 C. The datasheet (doc/datasheet.rst) gives the same figures with their operating conditions.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| Gain error after trim (0.2 and 1.0 V), real-valued codes | within +-2 %FS | +0.93 %FS (ss_cold -0.86, ff_hot +0.18) | tt | extracted core | met |
-| Gain error after trim, integer codes (printed beside it) | printed | -0.88 %FS (tt +0.59, ff_hot +0.10) | ss_cold | extracted core | printed |
+| Gain error after trim (0.2 and 1.0 V), real-valued codes | within +-2 %FS | -1.16 %FS (ss_cold -0.86, ff_hot +0.18) | tt | extracted core | met |
+| Gain error after trim, integer codes (printed beside it) | printed | -0.88 %FS (ss_cold -0.88, ff_hot +0.10) | tt | extracted core | printed |
 | Gain error before trim (CAL_BYPASS, code 12) | printed | +22.6 %FS, -22.7 %FS (tt -1.2) | ss_cold, ff_hot | extracted core | printed |
 | Offset, 30 mismatch samples | within +-4 LSB at 3 sigma | -0.62 to +0.51 LSB | tt | schematic | met |
 | Enable to first valid code at mid-scale | at most 45 us | 33.3 us | ss_cold | extracted core | met |
 | Supply current while converting, logic included | at most 0.75 mA | 0.349 mA | tt | extracted core | met |
 | Power-down current of VDDA | at most 1 uA | 0.168 uA | ff_hot | extracted core | met |
-| INL over a full input ramp | at most 1 LSB (stretch 0.5) | 0.072 LSB (ss_cold 0.049, ff_hot 0.066) | tt | model | met |
+| INL over a full input ramp | at most 1 LSB (stretch 0.5) | 0.083 LSB (tt 0.071, ss_cold 0.081) | ff_hot | model | met |
 | DNL over a full input ramp | at most 0.5 LSB | 0.060 LSB | ff_hot | model | met |
-| Trim span each side of the centre RC | at least 30 % | 30.58 % | ff_hot | extracted core | met |
-| Largest trim step | at most 2 % | 1.976 % | ss_cold | extracted core | met |
-| Code error of trimmed conversions at 0.2, 0.6, 1.0 V | at most 6 LSB | 2.4 LSB (tt 1.6) | ss_cold | extracted core | met |
-| Integrator phase margin, codes 0 and 31, integrating and in reset | at least 60 deg | 70.8 deg | ff_hot | extracted core | met |
-| CMFB phase margin, integrating and in reset | at least 45 deg | 70.1 deg | ff_hot | extracted core | met |
+| INL at 1.62 V, 85 C (project row) | at most 1 LSB | 0.106 LSB | ff | model | met |
+| DNL at 1.62 V, 85 C (project row) | at most 0.5 LSB | 0.063 LSB | ss | model | met |
+| OTA incremental gain at 0 and 1 V of output difference (project rows) | at least 256 | 1883 and 1463 | ff_hot, ss_cold | extracted core | met |
+| The same at 1.62 V, 85 C (project rows) | at least 256 | 1729 and 795 | ff | extracted core | met |
+| Trim span each side of the centre RC | at least 30 % | 30.57 % | ff_hot | extracted core | met |
+| Largest trim step | at most 2 % | 1.977 % | ss_cold | extracted core | met |
+| Code error of trimmed conversions at 0.2, 0.6, 1.0 V | at most 6 LSB | 2.4 LSB (ss_cold 2.4, ff_hot 0.6) | tt | extracted core | met |
+| Code error of a trimmed conversion at 1.08 V (project row) | at most 6 LSB | 2.88 LSB (codes 248, 249, 251) | tt | extracted core | met |
+| Integrator phase margin, codes 0 and 31, integrating and in reset | at least 60 deg | 70.7 deg | ff_hot | extracted core | met |
+| CMFB phase margin, integrating and in reset | at least 45 deg | 75.3 deg | ff_hot | extracted core | met |
 | Preamplifier phase margin in auto-zero | at least 60 deg | 63.4 deg | ss_cold | extracted core | met |
-| Start-up of integrator and preamplifier, from either rail and from power-down | at most 3 us | 2.37 us | ss_cold | extracted core | met |
-| Model against transistors, code at mid-scale (CAL_BYPASS) | at most 1 LSB | 0 LSB (real-valued codes within 0.10) | every corner | model and extracted core | met |
+| Start-up of integrator and preamplifier, from either rail and from power-down | at most 3 us | 2.34 us | ss_cold | extracted core | met |
+| Model against transistors, code at mid-scale (CAL_BYPASS) | at most 1 LSB | 0 LSB (real-valued codes within 0.07) | every corner | model and extracted core | met |
 | Sequencer testbenches around the model (failures, checks, unknown outputs after reset) | 0, at least 64, 0 | 0, 2852, 0 | one run | RTL | met |
-| Sequencer flow: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | 3.231 ns, 0.158 ns, 0 | slow, fast | routed layout | met |
-| Warm wake-up to a full-scale code (stretch) | at most 12 us | 11.25 us (code 254 at ss_cold, 255 elsewhere) | ff_hot | extracted core | met |
-| RC at code 31, low-RC part at -40 C (project row) | at least 4.0 us | 4.047 us | ff_hot at -40 C | extracted core | met |
-| RC at code 0, high-RC part at 85 C (project row) | at most 4.0 us | 3.902 us | ss_cold at 85 C | extracted core | met |
+| Sequencer flow: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | 3.203 ns, 0.142 ns, 0 | slow, fast | routed layout | met |
+| Warm wake-up to a full-scale code (stretch) | at most 12 us | 11.25 us (codes 253 at tt, 254 at ss_cold, 255 at ff_hot) | ff_hot | extracted core | met |
+| RC at code 31, low-RC part at -40 C (project row) | at least 4.0 us | 4.055 us | ff_hot at -40 C | extracted core | met |
+| RC at code 0, high-RC part at 85 C (project row) | at most 4.0 us | 3.901 us | ss_cold at 85 C | extracted core | met |
 | IBIAS current against the 10 uA reference (project row) | 0.95 to 1.05 | 0.993 | ss_cold | extracted core | met |
 | IBIAS pin below VDDA (project row) | at least 0.3 V | 0.786 V | ss_cold | extracted core | met |
 | First against second code after a CAL_BYPASS wake-up at 0.6 V (project row) | at most 1 LSB | 0 LSB | every corner | extracted core | met |
-| Landing window with the offset term, low and high edge (project rows) | within +-2 % | -1.87 %, +1.71 % (tt -1.64 to +1.45, ff_hot -1.04 to +1.56) | ss_cold | model | met |
-| Largest bank step, 30 MIM mismatch samples (project stretch row) | at most 2 % at 3 sigma | 1.989 % | tt | extracted core | met, see below |
+| Landing window with the offset term, low and high edge (project rows) | within +-2 % | -1.94 %, +1.63 % (tt -1.58 to +1.44, ss_cold -1.94 to +1.62, ff_hot -0.98 to +1.63) | ss_cold, ff_hot | model | met |
+| Largest bank step, 30 MIM mismatch samples (project stretch row) | at most 2 % at 3 sigma | 1.991 % | tt | extracted core | met, see below |
 | Noise of an input-resistor segment against 4kTR (project row) | 0.9 to 1.1 | 1.00 | every corner | kit model | met |
-| Decision noise as an rms gain term of the calibration (project stretch row) | at most 0.033 % | 0.40 % (tt 0.33, ss_cold 0.26) | ff_hot | extracted core | missed, open in signoff/pending |
-| Trim span of the drawn core alone (core configuration) | at least 30 % | 30.58 % | ff_hot | extracted core | met, with zero DRC errors and an LVS match |
+| Decision noise as an rms gain term of the calibration (project stretch row) | at most 0.033 % | 0.120 % (tt 0.096, ss_cold 0.061) | ff_hot | extracted core | missed, open in signoff/pending |
+| Trim span of the drawn core alone (core configuration) | at least 30 % | 30.57 % | ff_hot | extracted core | met, with zero DRC errors and an LVS match |
 
-The trim landed at code 13 at tt, 3 at ss_cold and 26 at ff_hot on the convert bench. The model's own search lands at 12 at tt, because the calibration ramp at code 13 crosses 129.51 periods after its start on the convert bench, 0.01 periods from the last kept crossing, and at 3 and 26 elsewhere. The landing window scales every RC of a corner by 0.96 to 1.04 in the model and adds the offset row's 3-sigma term (0.48 % of gain) at each edge. It first read +2.12 % at ss_cold, and the low-code threshold was moved half a period earlier (design notes, note 8.6).
+The trim landed at code 12 at tt, 3 at ss_cold and 26 at ff_hot on the convert bench. The model's own search lands at 13 at tt, because the convert bench's calibration ramp at code 13 crosses 129.525 periods after its start, 0.025 periods past the last kept crossing, and the model's a hair earlier. The tt part sits on the edge between two codes, and both results lie inside the model's landing window. The model lands at 3 and 26 elsewhere, with gains after trim within 0.05 % of the convert bench's. The landing window sweeps every RC of a corner by one code step either side of the corner's own, never past the kit's RC extremes (RC at code 12 from 2.880 to 5.218 us), and adds the offset row's 3-sigma term (0.48 % of gain) at each edge. At those extremes the code range has 0.62 % of RC to spare below the lowest-RC part and 4.0 % above the highest-RC part (model bench, design notes, section 17.2).
 
-The planted faults (bank bit miswired, OTA output sinks diode-connected, bank plates on the wrong track in the layout, valid flag set with the code write) are each caught in the same run. In the OTA fault's copy the block runs read a DC gain of 32 to 38 over the corners, not below 25 as the plan asked, and an output range of about 0.5 to 1.1 V, so the ramp clips and the model's INL reads 78.6, 114 and 96 LSB at tt, ss_cold and ff_hot, with as many missing codes.
+The model follows the OTA's measured incremental gain against its output difference, so it bends and stops the ramp only where the circuit does, and it takes a ramp delay for every code. At 1.62 V and 85 C the OTA keeps an incremental gain of 795 to 1020 at 1 V of output difference over the process corners, and the convert bench at tt, 1.62 V and 85 C read 251 at 1.08 V where the model read 251.85 (design notes, section 17).
 
-The decision noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is 1.29 to 1.99 mV rms at the converter input (noise bench, same run), about ten times the plan's budget, and the auto-zero sample of the preamplifier inputs dominates (design notes, section 12). It gives a random gain term of 0.26 to 0.40 % rms in the calibration and 0.33 to 0.51 LSB rms on a single conversion. This is the open item of this release.
+The planted faults (bank bit miswired, OTA output sinks diode-connected, bank plates on the wrong track in the layout, valid flag set with the code write) are each caught in the same run. In the OTA fault's copy the block runs read an incremental gain of 32 to 37 at the balance and 0.06 to 1.8 at 1 V of output difference, so the ramp bends and clips, and the model's INL reads 24.3, 57.5 and 10.4 LSB at tt, ss_cold and ff_hot.
 
-The drawn core measures 449 x 235 um (105,332 um2) and adds 4.36 pF of wiring capacitance in all (core configuration). Its layout is shown below, the MIM array at the left with its dummy ring, then the input and sense resistors, the compensation and plate capacitors, and the MOS row under its channel of tracks.
+The decision noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is 0.31 to 0.60 mV rms at the converter input (noise bench, same run), two to four times the design budget of 0.15 mV (lumtick design budgets, section 2). The charge that the auto-zero freezes on the preamplifier inputs dominates. It gives a random gain term of 0.061 to 0.120 % rms in the calibration and 0.08 to 0.15 LSB rms on a single conversion. This is the open item of this release.
+
+The drawn core measures 449 x 235 um (105,332 um2) and adds 4.36 pF of wiring capacitance in all (core configuration). Its layout is shown below, the MIM array at the left with its dummy ring, then the input and sense resistors in n p p n groups, the compensation and plate capacitors, and the MOS row under its channel of tracks.
 
 ![Layout of the integrator core](doc/plots/lt_core_layout.png)
 
-Six mismatch samples of the whole converter at tt (`make mismatch`, extracted core, on the sequencer before the low-code change, which does not act at tt) read -1.03 to +1.15 % after trim, inside the model's window at tt (design notes, section 10). The kit's simulated MIM mismatch is six times smaller than the figure that the plan used, so the bank-step row reads 1.989 %, while the plan's figure gives about 2.07 % at 3 sigma (design notes, section 8.5).
+Six mismatch samples of the whole converter at tt (`make mismatch`, extracted core) read -1.03 to +1.15 % after trim on an earlier circuit, before the model's changes, the CMFB finger change and the low-code threshold change, and were not rerun for this release (design notes, section 10). The kit's simulated MIM mismatch is six times smaller than the figure that the design budgets used, so the bank-step row reads 1.991 %, while the budget's figure gives about 2.07 % at 3 sigma (design notes, section 8.5).
 
-The short benches were also run at fifteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9), before the model and the low-code change. No crossing missed a limit. The worst crossing figures are a start-up of 2.61 us, an integrator margin of 64.5 deg and a power-down current of 0.51 uA (fs at 85 C and 1.62 V). The model bench at two crossings gave a landing window of -1.88 to +1.78 % for fast MOS with high RC at -40 C (note 8.6).
+The short benches and the model bench were also run at fifteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9). The results are given there.
 
 Open items are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -151,27 +158,27 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI runs `make test` from `.ci/run`. For commit 42b7162 it took 1,634 s of wall time on 8 cores in a fresh clone, with 157 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. A second run, on commit 94ce001, which changed only documents, comments and signoff/pending, gave the same figures and verdicts in 2,188 s of wall time with 209 CPU minutes, its runs taking longer on the same machine (convert 30 to 32 minutes a corner). The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run.
+CI runs `make test` from `.ci/run`. For commit a1a9ffd it took 3,068 s of wall time on 8 cores in a fresh clone with an empty HOME, with 306 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. The 30-minute target is missed. The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run. The same machine has given the same benches in about half these times in earlier runs, so the figures are those of a loaded machine.
 
 | Bench | Runs | Time of one run | Time of all runs |
 |---|---|---|---|
-| convert (wake-up, search, conversions, sequencer in d_cosim) | 3 corners | 20.6 to 21.3 min | 63.2 min |
-| current (one conversion, sequencer as 240 kit cells) | tt | 16.1 min | 16.1 min |
-| wakecode | 3 corners | 6.5 to 6.9 min | 20.1 min |
-| model (four block decks, the Icarus model, one mid-scale conversion) | 3 corners | 2.4 to 3.4 min (222 to 279 s of deck CPU) | 8.8 min |
-| startup (three starts) | 3 corners | 2.3 to 2.8 min | 7.8 min |
-| powerdown | 3 corners | 2.3 to 2.7 min | 7.4 min |
-| offset | 30 samples | 0.2 to 0.25 min | 6.5 min |
-| bankstep | 30 samples | 0.1 to 0.2 min | 4.5 min |
-| flow (OpenROAD, slow and fast corners) | once | 2.6 min | 2.6 min |
-| trim | 3 corners and 2 temperatures | 0.3 to 0.5 min | 2.0 min |
-| opbias | 3 corners | 0.5 min | 1.4 min |
-| stability | 3 corners | 0.4 min | 1.2 min |
-| noise | 3 corners | 0.2 to 0.3 min | 0.6 min |
-| logic (nine Icarus testbenches) | once | 3 s | 3 s |
-| planted faults (trim, model and logic benches in copies) | | | 297 s of wall time |
+| convert (wake-up, search, conversions, sequencer in d_cosim) | 3 corners | 42.6 to 43.0 min | 128.4 min |
+| current (one conversion, sequencer as 237 kit cells) | tt | 21.9 min | 21.9 min |
+| wakecode | 3 corners | 11.9 to 13.0 min | 37.4 min |
+| model (four block decks, the Icarus model, one mid-scale conversion) | 3 corners, and each at 1.62 V, 85 C | 4.1 to 5.9 min | 30.7 min |
+| startup (three starts) | 3 corners | 4.3 to 4.5 min | 13.2 min |
+| powerdown | 3 corners | 4.3 to 4.9 min | 13.7 min |
+| offset | 30 samples | 0.3 to 0.4 min | 10.3 min |
+| bankstep | 30 samples | 0.15 to 0.25 min | 5.6 min |
+| flow (OpenROAD, slow and fast corners) | once | 4.3 min | 4.3 min |
+| trim | 3 corners and 2 temperatures | 1.1 to 1.5 min | 6.3 min |
+| opbias | 3 corners | 1.4 to 1.6 min | 4.4 min |
+| noise | 3 corners | 1.3 to 1.8 min | 4.4 min |
+| stability | 3 corners | 0.7 to 0.8 min | 2.3 min |
+| logic (nine Icarus testbenches) | once | 4 s | 4 s |
+| planted faults (trim, model and logic benches in copies) | | | 394 s of wall time |
 | core configuration (DRC, LVS, extraction, trim, layout fault) | | | about 1 min |
 
-From the CPU time, a machine with 2 cores is estimated at about 80 minutes, well past the 30-minute aim, which holds only on 8 cores. The convert and current benches set the wall time, and the convert bench alone is about 21 minutes a corner.
+From the CPU time, a machine with 2 cores is estimated at about 150 minutes, past CI's limit of 120 minutes, unless it runs faster than this one did. The convert bench sets the wall time, at about 43 minutes a corner here.
 
 Outside CI, `make crossings` runs about 120 CPU minutes and `make mismatch` about 140.
