@@ -122,13 +122,13 @@ The design is kept in the following folders.
 | layout/ | the klayout.db script that draws the integrator core |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the analog path and its Icarus top |
-| bench/ | ngspice testbenches named for what they measure, the measurement script of the convert bench, the linearity arithmetic, the model bench's block decks and driver in bench/model/, and shared bench sources |
+| bench/ | ngspice testbenches named for what they measure, the measurement scripts of the convert and noise benches, the linearity arithmetic, the model bench's block decks and driver in bench/model/, and shared bench sources |
 | synth/ | the Yosys script and the netlister that turn the sequencer into a SPICE netlist of kit cells |
 | flow/ | the OpenROAD flow settings, SDC and run script of the sequencer, and the parser of the flow's reports |
 | tests/ | Icarus testbenches of the sequencer, pytest cases, and their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | mk/ | make fragments for the sequencer, its flow, the layout, the datasheet plots, and the crossed-corner and mismatch sweeps |
-| doc/ | datasheet, design review table, design notes, and the plots with the scripts that make them |
+| doc/ | datasheet, design budgets, design review table, design notes, and the plots with the scripts that make them |
 
 ## 5 Build and test
 
