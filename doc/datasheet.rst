@@ -565,13 +565,16 @@ so the part sits on the edge between the two codes, and both results lie
 in the window. The window sweeps every RC of the corner by one code step
 either side of the corner's own, at the step of its landing code, so that
 it holds every landing position that a part near the corner can reach. It
-never goes past the kit's RC extremes, RC at code 12 of 2.880 us (low
-resistance and capacitance, ff, 1.98 V, -40 C) and 5.218 us (high, ss,
-1.62 V, 85 C). It adds the offset row's 3-sigma term (0.62 LSB, at 0.2 %
+never goes past the kit's RC extremes, RC at code 12 of 2.832 us (low
+resistance and capacitance, ss, 1.62 V, -40 C) and 5.326 us (high, ff,
+1.62 V, 85 C), which the MOS corner moves by about 2 % through the
+reference switches. It adds the offset row's 3-sigma term (0.62 LSB, at 0.2 %
 of gain per mV) at each edge.
 
 The code range covers the kit's RC extremes with a margin, given in the
-table below (model bench runs at those two points, outside CI).
+table below (model bench at the crossings of ``make crossings``, outside
+CI). The margin is how far RC can still move before the residual at the
+end code grows past one code step.
 
 .. list-table::
    :header-rows: 1
@@ -579,15 +582,16 @@ table below (model bench runs at those two points, outside CI).
    * - Part
      - Landing code
      - Margin of the code range
-   * - Lowest RC (ff, low passives, 1.98 V, -40 C)
-     - 30
-     - RC can fall 0.62 % more before code 31 misses the last kept count
-   * - Highest RC (ss, high passives, 1.62 V, 85 C)
-     - 1
-     - RC can rise 4.0 % more before code 0 runs out
+   * - Lowest RC (ss, low passives, 1.62 V, -40 C)
+     - 31
+     - 0.32 % of RC
+   * - Highest RC (ff, high passives, 1.62 V, 85 C)
+     - 0
+     - 1.77 % of RC
 
-The window of the highest-RC part reads -2.03 % at its low edge with the
-offset term, which no row holds.
+The windows of the high-RC parts at 85 C and 1.62 V read -2.10 % (ss) and
+-2.03 % (ff) at their low edge with the offset term, which no row holds
+(design notes, section 9.3).
 
 The transfer curve at tt with its DNL and INL is shown below (model, same
 run).

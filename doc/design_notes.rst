@@ -680,6 +680,120 @@ three crossings, where op sat at 0.71 to 1.20 V. On the simulator's own
 time points op reads 0.812 V at sf_hot and 0.815 V at tt with VDDD at
 1.62 V, as at every other corner. The codes were equal in both readings.
 
+9.3 Model bench at the crossings
+--------------------------------
+
+The model bench joined ``make crossings`` with this release. It ran at the
+sixteen crossings of bench/crossings.toml and the three locked corners
+(section 17) and, as its rows at 1.62 V and 85 C ask, at 1.62 V and 85 C
+from each (``signoff sim bench/crossings.toml model --samples 0``,
+extracted core, schematic comparator and sampler, after the CI run of
+commit a1a9ffd on the same circuit). The table below gives its figures at
+each crossing. The window is the landing window with the offset term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL, DNL (LSB)
+     - Landing code
+     - Gain after trim
+     - Window
+   * - ss_lowrc_cold
+     - 0.095, 0.060
+     - 31
+     - -0.20 %
+     - -1.00 to +1.47 %
+   * - ss_lowrc_hot
+     - 0.099, 0.061
+     - 27
+     - -0.18 %
+     - -1.06 to +1.53 %
+   * - ss_highrc_hot
+     - 0.063, 0.063
+     - 1
+     - +0.01 %
+     - -2.10 to +1.61 % (low edge missed)
+   * - ff_highrc_cold
+     - 0.049, 0.052
+     - 3
+     - +1.18 %
+     - -1.83 to +1.73 %
+   * - ff_highrc_hot
+     - 0.088, 0.055
+     - 0
+     - -0.67 %
+     - -1.97 to +1.76 %
+   * - ff_lowrc_cold
+     - 0.056, 0.060
+     - 30
+     - +0.22 %
+     - -0.90 to +1.60 %
+   * - ff_lowrc_hot_lowv
+     - 0.106, 0.059
+     - 26
+     - +0.40 %
+     - -1.06 to +1.55 %
+   * - ff_highrc_hot_lowv
+     - 0.068, 0.057
+     - 0
+     - -0.55 %
+     - -2.03 to +1.71 % (low edge missed)
+   * - sf_cold
+     - 0.050, 0.060
+     - 14
+     - +0.25 %
+     - -1.69 to +1.30 %
+   * - sf_hot
+     - 0.082, 0.060
+     - 11
+     - +0.25 %
+     - -1.67 to +1.43 %
+   * - fs_cold
+     - 0.073, 0.059
+     - 14
+     - +0.34 %
+     - -1.45 to +1.55 %
+   * - fs_hot
+     - 0.086, 0.059
+     - 11
+     - +0.42 %
+     - -1.61 to +1.51 %
+   * - ff_hot_vddd_low
+     - 0.090, 0.060
+     - 26
+     - +0.23 %
+     - -0.98 to +1.63 %
+   * - ss_cold_vddd_high
+     - 0.078, 0.054
+     - 3
+     - -0.82 %
+     - -1.94 to +1.62 %
+   * - tt_vddd_high
+     - 0.068, 0.051
+     - 12
+     - -1.04 %
+     - -1.63 to +1.48 %
+   * - tt_vddd_low
+     - 0.071, 0.054
+     - 13
+     - +0.88 %
+     - -1.56 to +1.47 %
+
+The windows are those of the bench run, except at ss_highrc_hot, whose
+window comes from an Icarus run of bench/model/model_run.py on the same
+parameter file after the RC extremes were corrected (section 17.2), which
+widened its sweep upward. INL and DNL hold at every crossing and at 1.62 V
+and 85 C from each, where
+the worst are 0.106 and 0.063 LSB. The OTA's incremental gain at 1 V of
+output difference is at least 686 (fs at 85 C and 1.62 V). The landing
+window's low edge misses -2 % by 0.10 and 0.03 % at the two high-RC parts
+at 85 C and 1.62 V (ss_highrc_hot, and ff_highrc_hot_lowv, which ff_highrc_cold
+also reaches at 1.62 V and 85 C). Those parts land at codes 0 and 1, where
+the RC step is coarsest, and the window there holds the search residual
+and the offset term. No binding row is judged there, and the figure is
+recorded here as the open margin of the slow, high-RC part.
+
 10. Gain after trim under mismatch
 ==================================
 
@@ -1295,15 +1409,25 @@ The window scaled every RC of a corner from 0.96 to 1.04, which placed
 parts beyond the kit's RC extremes. It read -2.74 % for fast MOS with low
 RC at -40 C and +3.97 % for high RC at 85 C and 1.62 V. The sweep now runs
 one code step either side of the corner's RC, at the step of its landing
-code, and is clipped at the kit's extremes, RC at code 12 of 5.218 us (high
-resistance and capacitance, ss, 1.62 V, 85 C) and 2.880 us (low, ff,
-1.98 V, -40 C), typed in from model-bench runs at those points. The code
-range's margin at those extremes is a figure of the bench: the lowest-RC
-part's RC can still fall 0.62 % before code 31's ramp misses the last kept
-count, and the highest-RC part's can rise 4.0 % before code 0 runs out.
-The window of the highest-RC part itself reads -2.03 % at its low edge with
-the offset term, which no row holds (the locked ss_cold corner reads
--1.94 %).
+code, and is clipped at the kit's extremes, typed in as design values. They
+were first taken at the passives' extremes with ss and ff MOS, 5.218 us
+(ss, 1.62 V, 85 C) and 2.880 us (ff, 1.98 V, -40 C) at code 12. The model
+bench at the crossings then showed that the MOS corner moves the ramp's RC
+by about 2 % through the reference switches, so the extremes are now
+5.326 us (ff, high passives, 1.62 V, 85 C) and 2.832 us (ss, low
+passives, 1.62 V, -40 C), from those runs. The locked corners' windows are
+not clipped by either pair.
+
+The code range's margin at those extremes is a figure of the bench: how
+far RC can still move before the residual at the end code grows past one
+code step. Its first version stopped at the landing edge between codes 30
+and 31, one step short, and read -1.2 % for the lowest-RC part, which
+still lands inside code 31's bin (-0.20 % after trim). It now reads 0.32 %
+for the lowest-RC part and 1.77 % for the highest-RC part (Icarus runs of
+bench/model/model_run.py on the parameter files of the crossings runs).
+The windows of the high-RC parts at 85 C and 1.62 V read -2.10 % (ss) and
+-2.03 % (ff) at their low edge with the offset term, which no row holds
+(section 9.3, the locked ss_cold corner reads -1.94 %).
 
 17.3 Model against the convert bench
 ------------------------------------

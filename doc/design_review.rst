@@ -362,7 +362,7 @@ ratio or the references, so the architecture is as reviewed before.
      - minor
      - The window runs one code step either side of the corner's RC and
        stops at the kit's extremes. The code range's margin at those
-       extremes (0.62 % and 4.0 %) is a figure of the model bench and is
+       extremes (0.32 % and 1.77 %) is a figure of the model bench and is
        stated in the datasheet.
      - model bench, rows landing_window_low and landing_window_high;
        make crossings

@@ -173,16 +173,28 @@ module tb_model;
         power_down();
     endtask
 
-    // RC scale at which the search lands on code 31 from 30, where the
-    // calibration ramp at code 31 crosses at the last kept count. Below it
-    // the search has run out of code.
+    // RC scale below which the search runs out of code at the top: the
+    // landing edge between 30 and 31, then the scale at which the ramp at
+    // code 31 crosses where the ramp at code 30 crossed on that edge, which
+    // is where a bin of code 31 would end
     task automatic top_edge(output real scale);
-        real low = 0.4, high = 1.5, middle;
+        real low = 0.4, high = 1.5, middle, boundary, crossing;
         int  code;
         for (int step = 0; step < MARGIN_STEPS; step++) begin
             middle = (low + high) / 2.0;
             landing(middle, code);
             if (code == 31) low = middle;
+            else high = middle;
+        end
+        boundary = (low + high) / 2.0;
+        foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * boundary;
+        crossing = analog.crossing_time(VMID - VLO, 30);
+        low = 0.4;
+        high = 1.5;
+        for (int step = 0; step < MARGIN_STEPS; step++) begin
+            middle = (low + high) / 2.0;
+            foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * middle;
+            if (analog.crossing_time(VMID - VLO, 31) < crossing) low = middle;
             else high = middle;
         end
         scale = (low + high) / 2.0;

@@ -41,12 +41,13 @@ RAMP_STEPS_PER_CODE = 16
 WINDOW_POINTS = 81
 
 # RC at code 12 of the kit's highest- and lowest-RC parts, from the model
-# bench's block runs on the extracted core: ss, high res and cap, 1.62 V,
-# 85 C (`signoff sim signoff/lumtick.toml model --corner ss_cold`, its
-# 1.62 V and 85 C point, the same part as `--at temp=85`), and ff, low res
-# and cap, 1.98 V, -40 C (`--corner ff_hot --at temp=-40`).
-RC12_HIGHEST = 5.218265e-6
-RC12_LOWEST = 2.880491e-6
+# bench's block runs on the extracted core at every corner of
+# bench/crossings.toml and at 1.62 V and 85 C from each (`signoff sim
+# bench/crossings.toml model --samples 0`): ff, high res and cap, 1.62 V,
+# 85 C, and ss, low res and cap, 1.62 V, -40 C. The MOS corner moves the
+# ramp's RC by about 2 % through the reference switches.
+RC12_HIGHEST = 5.326308e-6
+RC12_LOWEST = 2.832080e-6
 
 # Offset row's 3-sigma figure in the key parameters table: offset bench, 30
 # mismatch samples at tt, CI run of commit 9f88028 with the extracted core.
@@ -342,8 +343,9 @@ def window_figures(image, work, values, code, points=WINDOW_POINTS):
 
 def margin_figures(image, work):
     """How far every RC can move, in %, before the search runs out of code:
-    down until the ramp at code 31 crosses at the last kept count, up until
-    the ramp at code 0 does."""
+    down until the ramp at code 31 crosses where code 30's did on their
+    landing edge, up until the ramp at code 0 crosses at the last kept
+    count."""
     results = simulate(image, work, "margin")
     found = read_results(results)
     (top, bottom), = only(found, "margin", results)

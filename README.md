@@ -62,7 +62,7 @@ The table below gives each row of the specification, and the project's own rows,
 | Decision noise as an rms gain term of the calibration (project stretch row) | at most 0.033 % | 0.120 % (tt 0.096, ss_cold 0.061) | ff_hot | extracted core | missed, open in signoff/pending |
 | Trim span of the drawn core alone (core configuration) | at least 30 % | 30.57 % | ff_hot | extracted core | met, with zero DRC errors and an LVS match |
 
-The trim landed at code 12 at tt, 3 at ss_cold and 26 at ff_hot on the convert bench. The model's own search lands at 13 at tt, because the convert bench's calibration ramp at code 13 crosses 129.525 periods after its start, 0.025 periods past the last kept crossing, and the model's a hair earlier. The tt part sits on the edge between two codes, and both results lie inside the model's landing window. The model lands at 3 and 26 elsewhere, with gains after trim within 0.05 % of the convert bench's. The landing window sweeps every RC of a corner by one code step either side of the corner's own, never past the kit's RC extremes (RC at code 12 from 2.880 to 5.218 us), and adds the offset row's 3-sigma term (0.48 % of gain) at each edge. At those extremes the code range has 0.62 % of RC to spare below the lowest-RC part and 4.0 % above the highest-RC part (model bench, design notes, section 17.2).
+The trim landed at code 12 at tt, 3 at ss_cold and 26 at ff_hot on the convert bench. The model's own search lands at 13 at tt, because the convert bench's calibration ramp at code 13 crosses 129.525 periods after its start, 0.025 periods past the last kept crossing, and the model's a hair earlier. The tt part sits on the edge between two codes, and both results lie inside the model's landing window. The model lands at 3 and 26 elsewhere, with gains after trim within 0.05 % of the convert bench's. The landing window sweeps every RC of a corner by one code step either side of the corner's own, never past the kit's RC extremes (RC at code 12 from 2.832 to 5.326 us), and adds the offset row's 3-sigma term (0.48 % of gain) at each edge. At those extremes the code range has 0.32 % of RC to spare for the lowest-RC part and 1.77 % for the highest-RC part (model bench at the crossings, design notes, section 17.2).
 
 The model follows the OTA's measured incremental gain against its output difference, so it bends and stops the ramp only where the circuit does, and it takes a ramp delay for every code. At 1.62 V and 85 C the OTA keeps an incremental gain of 795 to 1020 at 1 V of output difference over the process corners, and the convert bench at tt, 1.62 V and 85 C read 251 at 1.08 V where the model read 251.85 (design notes, section 17).
 
@@ -76,7 +76,7 @@ The drawn core measures 449 x 235 um (105,332 um2) and adds 4.36 pF of wiring ca
 
 Six mismatch samples of the whole converter at tt (`make mismatch`, extracted core) read -1.03 to +1.15 % after trim on an earlier circuit, before the model's changes, the CMFB finger change and the low-code threshold change, and were not rerun for this release (design notes, section 10). The kit's simulated MIM mismatch is six times smaller than the figure that the design budgets used, so the bank-step row reads 1.991 %, while the budget's figure gives about 2.07 % at 3 sigma (design notes, section 8.5).
 
-The short benches and the model bench were also run at fifteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9). The results are given there.
+The short benches and the model bench were also run at sixteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9). INL and DNL hold at every crossing, at worst 0.106 and 0.063 LSB, and the OTA keeps an incremental gain of at least 686 at 1 V of output difference. The landing window's low edge reads -2.10 % and -2.03 % at the two high-RC parts at 85 C and 1.62 V (slow and fast MOS), past -2 %, where no row is judged.
 
 Open items are listed with their reasons in `signoff/pending`, which CI prints.
 
