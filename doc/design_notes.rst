@@ -794,6 +794,22 @@ the RC step is coarsest, and the window there holds the search residual
 and the offset term. No binding row is judged there, and the figure is
 recorded here as the open margin of the slow, high-RC part.
 
+The short benches were rerun at the same nineteen corners on this
+release's circuit, with the CMFB finger change of note 7.10 and the trim
+bench of note 8.9, except the powerdown and wakecode benches, which were
+stopped to free the machine for CI and were not rerun. Their figures in the
+table above are those of the earlier circuit. The worst figures of this
+release are 64.5 deg of differential margin (ff_highrc_cold), 71.9 deg of
+common-mode margin (ss_lowrc_hot), 63.4 deg of preamplifier margin
+(ss_cold), a start-up of 2.446 us (ff_highrc_hot), a trim span of 30.55 %
+and a step of 1.977 %, an offset of -0.22 to +0.22 LSB with nominal
+devices, and an IBIAS ratio of 0.993 to 1.000 with at least 0.76 V of pin
+headroom (fs_cold). With the trim bench at the real reference levels, RC
+at code 0 is at most 3.982 us (ff_highrc_hot_lowv) and RC at code 31 at
+least 3.986 us (ss_lowrc_cold), 0.35 % under the 4.0 us target. That part
+still lands inside code 31's bin with 0.32 % to spare (section 17.2),
+because the search keeps a bit up to 129.5 periods, not 128.
+
 10. Gain after trim under mismatch
 ==================================
 
