@@ -181,4 +181,4 @@ CI runs `make test` from `.ci/run`. For commit a1a9ffd it took 3,068 s of wall t
 
 From the CPU time, a machine with 2 cores is estimated at about 150 minutes, past CI's limit of 120 minutes, unless it runs faster than this one did. The convert bench sets the wall time, at about 43 minutes a corner here.
 
-Outside CI, `make crossings` runs about 120 CPU minutes and `make mismatch` about 140.
+Outside CI, `make crossings` runs about 400 CPU minutes (the model bench alone took 36 minutes of wall time on 8 cores at its 38 points) and `make mismatch` about 140.
