@@ -837,9 +837,11 @@ these impedances.
        clock leaves the phase machine where it is, and EN low resets it.
 
 VDDA and VDDD may sit at opposite ends of 1.62 to 1.98 V. The short
-benches were run with them so (``make crossings``, outside CI), and
-power-down, start-up and the first code held. The convert bench was not
-run with unequal supplies.
+benches and the model bench were run with them so (``make crossings``,
+outside CI), and start-up, the model's linearity and its landing window
+held. Power-down and the first code held there on the circuit before this
+release's CMFB finger change, and were not rerun on it. The convert bench
+was not run with unequal supplies.
 
 KEEP reuses the stored code, so the gain follows RC from the temperature of
 the last calibration. RC drifts by about 0.05 % per degree (trim bench at
