@@ -766,8 +766,10 @@ The whole run took 3,068 s of wall time on 8 cores and 306 CPU minutes of
 tools, as printed by ``.ci/run``, of which the planted faults took 394 s of
 wall time. The times above run from the start to the end of each run's own
 folder, one ngspice thread each, with about eight runs at once, so they
-bound the CPU time of each run. The same benches took about half as long
-on the same machine in earlier runs. The 30-minute aim of CI is missed,
+bound the CPU time of each run. A second run on commit c5c2d5d, which
+changed only the model's RC extremes and its code-range margin, gave the
+same figures in 2,702 s with 275 CPU minutes. The same benches took about
+half as long on the same machine in earlier runs. The 30-minute aim of CI is missed,
 and a machine with 2 cores is estimated at about 150 minutes.
 
 The sequencer is checked by nine self-checking Icarus testbenches around

@@ -158,7 +158,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI runs `make test` from `.ci/run`. For commit a1a9ffd it took 3,068 s of wall time on 8 cores in a fresh clone with an empty HOME, with 306 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. The 30-minute target is missed. The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run. The same machine has given the same benches in about half these times in earlier runs, so the figures are those of a loaded machine.
+CI runs `make test` from `.ci/run`. For commit a1a9ffd it took 3,068 s of wall time on 8 cores in a fresh clone with an empty HOME, with 306 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. A second run, on commit c5c2d5d, which changed only the model's RC extremes and its code-range margin after the crossings, gave the same table of figures and verdicts in 2,702 s with 275 CPU minutes. The 30-minute target is missed. The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run. The same machine has given the same benches in about half these times in earlier runs, so the figures are those of a loaded machine.
 
 | Bench | Runs | Time of one run | Time of all runs |
 |---|---|---|---|
