@@ -173,57 +173,54 @@ module tb_model;
         power_down();
     endtask
 
+    // RC scale, bisected within low to high, at which the calibration ramp
+    // at code crosses at the time target
+    task automatic scale_at_crossing(input int code, input real target, input real low_start,
+                                     input real high_start, output real scale);
+        real low = low_start, high = high_start, middle;
+        for (int step = 0; step < MARGIN_STEPS; step++) begin
+            middle = (low + high) / 2.0;
+            foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * middle;
+            if (analog.crossing_time(VMID - VLO, code) < target) low = middle;
+            else high = middle;
+        end
+        scale = (low + high) / 2.0;
+    endtask
+
+    // RC scale of the landing edge between code and code - 1, within low
+    // to high, where the search lands on code or above below the edge
+    task automatic landing_edge(input int code, input real low_start, input real high_start,
+                                output real scale);
+        real low = low_start, high = high_start, middle;
+        int  landed;
+        for (int step = 0; step < MARGIN_STEPS; step++) begin
+            middle = (low + high) / 2.0;
+            landing(middle, landed);
+            if (landed >= code) low = middle;
+            else high = middle;
+        end
+        scale = (low + high) / 2.0;
+    endtask
+
     // RC scale below which the search runs out of code at the top: the
     // landing edge between 30 and 31, then the scale at which the ramp at
     // code 31 crosses where the ramp at code 30 crossed on that edge, which
     // is where a bin of code 31 would end
     task automatic top_edge(output real scale);
-        real low = 0.4, high = 1.5, middle, boundary, crossing;
-        int  code;
-        for (int step = 0; step < MARGIN_STEPS; step++) begin
-            middle = (low + high) / 2.0;
-            landing(middle, code);
-            if (code == 31) low = middle;
-            else high = middle;
-        end
-        boundary = (low + high) / 2.0;
+        real boundary;
+        landing_edge(31, 0.4, 1.5, boundary);
         foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * boundary;
-        crossing = analog.crossing_time(VMID - VLO, 30);
-        low = 0.4;
-        high = 1.5;
-        for (int step = 0; step < MARGIN_STEPS; step++) begin
-            middle = (low + high) / 2.0;
-            foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * middle;
-            if (analog.crossing_time(VMID - VLO, 31) < crossing) low = middle;
-            else high = middle;
-        end
-        scale = (low + high) / 2.0;
+        scale_at_crossing(31, analog.crossing_time(VMID - VLO, 30), 0.4, 1.5, scale);
     endtask
 
     // The same edge for code 0, from the landing edge between 1 and 0 and
     // the model's calibration crossing at codes 1 and 0, which share their
     // count rule
     task automatic bottom_edge(output real scale);
-        real low = 0.5, high = 2.0, middle, boundary, crossing;
-        int  code;
-        for (int step = 0; step < MARGIN_STEPS; step++) begin
-            middle = (low + high) / 2.0;
-            landing(middle, code);
-            if (code >= 1) low = middle;
-            else high = middle;
-        end
-        boundary = (low + high) / 2.0;
+        real boundary;
+        landing_edge(1, 0.5, 2.0, boundary);
         foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * boundary;
-        crossing = analog.crossing_time(VMID - VLO, 1);
-        low = 0.5;
-        high = 2.0;
-        for (int step = 0; step < MARGIN_STEPS; step++) begin
-            middle = (low + high) / 2.0;
-            foreach (nominal_rc[index]) analog.rc[index] = nominal_rc[index] * middle;
-            if (analog.crossing_time(VMID - VLO, 0) < crossing) low = middle;
-            else high = middle;
-        end
-        scale = (low + high) / 2.0;
+        scale_at_crossing(0, analog.crossing_time(VMID - VLO, 1), 0.5, 2.0, scale);
     endtask
 
     task automatic run_margin();

@@ -254,8 +254,7 @@ def parameters(corner, rc_gain, ramp, comparator):
     """The AC reading of RC at the integrator level misses up to 1 % of the
     slope of the converter's own ramp, and misses it evenly over the codes
     (0, 12 and 31 at tt), so every code is scaled by the one factor that
-    gives the ramp's slope at code 12. The output common mode is the one
-    inside the converter, during that ramp."""
+    gives the ramp's slope at code 12."""
     ratio, static_offset, bow = coupling(comparator)
     levels, gains = characteristic(rc_gain)
 
