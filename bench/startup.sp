@@ -2,7 +2,7 @@
 * ============================================================================
 * The first two starts put every loop node at one rail. The third is the
 * state that power-down leaves, with the outputs and virtual grounds at VSS
-* and the first-stage nodes at VDDA, held for 1 us with EN low before the
+* and the first-stage nodes at VDDA, held for 0.2 us with EN low before the
 * wake-up. The figure is the worst of the three.
 
 .include $ROOT/spice/lt_top.spice
@@ -74,6 +74,8 @@ xtop vin vmid vlo vrefp vrefn ibias clk
 .ic v(xtop.xcmp.xcore.xn)={ic_xn}
 .ic v(xtop.vcm)={ic_vcm}
 
+.options klu
+
 .control
 set num_threads=1
 save v(vdda) v(xtop.op) v(xtop.on) v(xtop.xint.xloop.vcmb) v(xtop.xcmp.op) v(xtop.xcmp.om)
@@ -82,10 +84,12 @@ save v(vdda) v(xtop.op) v(xtop.on) v(xtop.xint.xloop.vcmb) v(xtop.xcmp.op) v(xto
 let settle = vector(3)
 let rail = vector(1)
 let tol = 1e-3
-let wake = vector(3)
-let wake[0] = 0.2e-6
-let wake[1] = 0.2e-6
-let wake[2] = 1e-6
+let wake = 0.2e-6
+
+* Each run ends 1 us after the 3 us limit. Every node must then move by
+* less than a tenth of the tolerance over the last 0.5 us (250 points), so
+* that the final level each settle time is read against is a settled one.
+let tail = 250
 let run = 0
 while run < 3
   if run = 1
@@ -96,9 +100,7 @@ while run < 3
 * Power-down start
 * An .ic node is held through the transient's operating point, so each one
 * is first set to its power-down level from a plain op, which ignores .ic.
-* The transient then keeps EN low for 1 us before the wake-up.
   if run = 2
-    alterparam ten = 1u
     alterparam hold = 0
     reset
     op
@@ -112,9 +114,9 @@ while run < 3
       let k = k + 1
     end
     reset
-    tran 2n 6.8u
+    tran 2n 4.2u
   else
-    tran 2n 6u uic
+    tran 2n 4.2u uic
     let rail[0] = v(vdda)[0]
   end
   linearize
@@ -125,11 +127,16 @@ while run < 3
     let outside = abs(wave - final) gt tol
     let last = vecmax(outside*time)
     echo "run $&run $node settles at $&last s"
+    let drift = abs(wave[length(wave) - 1 - tail] - final)
+    if drift > tol/10
+      echo "run $&run $node still moves by $&drift V in the last 0.5 us"
+      quit 1
+    end
     if last > late
       let late = last
     end
   end
-  let settle[run] = (late - wake[run])*1e6
+  let settle[run] = (late - wake)*1e6
   let run = run + 1
 end
 setplot const
