@@ -37,12 +37,16 @@ xseq clk en rst_n recal cal_bypass keep cmp ana_en rst_int trk sel_mid az swp la
 + trim4 trim3 trim2 trim1 trim0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + valid done vddd 0 lt_sequencer_cosim
 
-.tran 1n 9u
+.options klu
+.tran 10n 9u
 
 .control
 set num_threads=1
 save i(vdda) v(ana_en)
 run
+
+* The window opens 3 us after EN falls. At tt the current still falls by
+* about 0.4 nA per us in it, so a shorter or earlier window reads high.
 meas tran ivdda avg i(vdda) from=6u to=9u
 meas tran ivdda_on avg i(vdda) from=2u to=3u
 let ivdda_ua = -ivdda*1e6
