@@ -75,10 +75,22 @@ save i(vgp) i(vgn)
 let freq = 10e3
 let cp = vector(32)
 let cn = vector(32)
+let supply = @vdda[dc]
+let weight = 0
+let level = 0
 let k = 0
+
+* The code sources are set by alter, because a reset per code reads the
+* whole netlist again
 while k < 32
-  alterparam code = $&k
-  reset
+  let weight = 16
+  foreach bit 4 3 2 1 0
+    let level = supply*(floor(k/weight) - 2*floor(k/(2*weight)))
+    alter vt$bit dc = $&level
+    let level = supply - level
+    alter vt{$bit}b dc = $&level
+    let weight = weight/2
+  end
   ac lin 1 10k 10k
   let cp[k] = abs(imag(i(vgp)))/(2*pi*freq)
   let cn[k] = abs(imag(i(vgn)))/(2*pi*freq)
