@@ -69,13 +69,18 @@ cout out 0 10f                    $ sequencer input
 .control
 set num_threads=1
 save v(out) v(rp) v(rn)
-tran 0.2n 5.6u 0 1n
 
 let tclk   = 31.25e-9
 let lsb    = 1/256
 let vhold  = 64*lsb
 let tslow  = 19*tclk + 1e-9
 let tfirst = 11*tclk + 25e-9
+
+* Nothing after the first decision is read, so the run stops at the first
+* time point past it.
+stop when time > $&tfirst when v(out) > 0.9
+tran 0.2n 5.6u 0 1n
+
 let vr     = v(rp) - v(rn)
 
 meas tran vraz find vr at=280n
