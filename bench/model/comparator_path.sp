@@ -128,6 +128,8 @@ let coupling = 0
 * ----------------------------------------------------------------------------
 * Runs 1 to 3, trip at three held levels
 * ----------------------------------------------------------------------------
+* Nothing after the first decision is read, so each run stops at the first
+* time point past it.
 while run < 3
   let hold = holds[run]
   let low = hold - 4*lsb
@@ -138,7 +140,10 @@ while run < 3
   alterparam level3 = $&high
   reset
   op
+  let half = v(vdda)/2
+  stop when v(out) > $&half
   tran 0.2n 5.55u 0 1n
+  delete all
 
   let vr = v(rp) - v(rn)
   let half = v(vdda)[0]/2

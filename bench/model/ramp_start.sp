@@ -66,6 +66,8 @@ xtop vin vmid vlo vrefp vrefn ibias clk
 + cmp vdda vddd 0 lt_top
 ccmp  cmp 0 10f
 
+.options klu
+
 .control
 set num_threads=1
 save v(clk) v(vddd) v(xtop.op) v(xtop.on) v(vrefp) v(vrefn) v(xtop.rst)

@@ -91,6 +91,8 @@ xint   vrefp vrefn vcm op on rst trim4 trim3 trim2 trim1 trim0 ibota ibcm en
 clp    op     0      250f
 cln    on     0      250f
 
+.options klu
+
 .control
 set num_threads=1
 save v(op) v(on) v(vrefp) v(vrefn) v(xint.xloop.vgp) v(xint.xloop.vgn)
