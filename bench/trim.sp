@@ -78,11 +78,21 @@ let last = 215
 let middle = 125
 let rc = vector(32)*0
 let bent = vector(32)*0
+let supply = @vdda[dc]
+let weight = 0
+let level = 0
 let k = 0
+
+* The code sources are set by alter, because a reset per code reads the
+* whole netlist again
 while k < 32
   destroy all
-  alterparam code = $&k
-  reset
+  let weight = 16
+  foreach bit 4 3 2 1 0
+    let level = supply*(floor(k/weight) - 2*floor(k/(2*weight)))
+    alter vt$bit dc = $&level
+    let weight = weight/2
+  end
   tran 20n 4.35u 0 20n
   linearize v(op) v(on) v(vrp_s) v(vrn_s)
   let ramp = v(op) - v(on)
