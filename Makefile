@@ -24,7 +24,7 @@ include mk/flow.mk
 build: cosim gates layout
 
 # -----------------------------------------------------------------------------
-# Main job: a cold wake-up and conversions at the typical corner
+# Main job: the convert bench at the typical corner, its two decks side by side
 # -----------------------------------------------------------------------------
 
 run: build

@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
 # ============================================================================
-# measure_convert.py   Figures of the convert bench from its record
+# measure_convert.py   Figures of the convert bench from its two records
 # ============================================================================
-"""Reads the record that bench/convert.sp writes and prints its figures.
+"""Reads the records of bench/convert/trimmed.sp and untrimmed.sp and prints
+their figures.
 
 Each conversion is found from its DONE pulse. Its ramp starts at the last
 falling edge of rst_int before the pulse, and the held input is the bench
 source at the last falling edge of trk before that, which must have been
 steady for 0.5 us. The real-valued code is the ramp time to the last rising
 zero crossing of the preamplifier's output before the ramp stops, in clock
-periods. The record holds three wake-ups: the cold one, one with CAL_BYPASS,
-and the warm one with KEEP. The record is taken on the simulator's own time
-points, and a control line that leaves its rails voids it.
+periods. The trimmed record holds two wake-ups, the cold one and the warm
+one with KEEP. The untrimmed record holds one wake-up with CAL_BYPASS, two
+conversions at 0.6 V and then one at 0.2 and one at 1.0 V. Both records are
+taken on the simulator's own time points, and a control line that leaves
+its rails voids a record.
 
 A ramp that times out also ends with a code, so every conversion needs its
 preamplifier output above zero half a period before the ramp stops, and the
@@ -30,15 +33,17 @@ LSB_VOLTS = 1.0 / 256
 INPUT_LOW = 0.1
 LOGIC_THRESHOLD = 0.8
 SETTLED = 0.5e-6
-WAKES = 3
+TRIMMED_WAKES = 2
 RAIL_MARGIN = 0.2
 TRIMMED_VOLTS = (0.2, 0.6, 1.0)
 FULL_SCALE_VOLTS = 1.08
+UNTRIMMED_VOLTS = (0.2, 1.0)
+FIRST_CODE_VOLTS = 0.6
 CODE_LAG = (-0.5, 1.5)
-CONTROL_LINES = ("v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)", "v(cal_bypass)")
+CONTROL_LINES = ("v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)", "v(cal_bypass)", "v(az)")
 COLUMNS = ("time", "v(en)", "v(valid)", "v(done)", "v(rst_int)", "v(trk)",
            "v(cal_bypass)", "v(vin_s)", "code", "trimcode", "preamp",
-           "v(xtop.op)", "v(xtop.on)")
+           "v(xtop.op)", "v(xtop.on)", "v(az)")
 
 
 class RecordError(Exception):
@@ -145,11 +150,14 @@ def conversions(record):
     return found
 
 
+def settled(item, volts, bypass):
+    return (abs(item["vin"] - volts) < 0.01 and item["vin_span"] < 0.005
+            and item["bypass"] == bypass and item["bypass_steady"])
+
+
 def pick(found, volts, bypass):
     """Last conversion of a steady input at this level and mode."""
-    chosen = [item for item in found
-              if abs(item["vin"] - volts) < 0.01 and item["vin_span"] < 0.005
-              and item["bypass"] == bypass and item["bypass_steady"]]
+    chosen = [item for item in found if settled(item, volts, bypass)]
     if not chosen:
         mode = "CAL_BYPASS" if bypass else "trimmed"
         raise RecordError(f"no settled {mode} conversion at {volts} V")
@@ -182,6 +190,34 @@ def wake_time(record, wake_number, wakes_expected):
     return float(following[0] - en_rise), float(following[0])
 
 
+def first_codes(found):
+    """The first two CAL_BYPASS conversions after the wake-up, both of
+    FIRST_CODE_VOLTS."""
+    if len(found) < 2:
+        raise RecordError(f"{len(found)} conversions after the CAL_BYPASS wake-up, not at least two")
+    for number, item in enumerate(found[:2], 1):
+        if not settled(item, FIRST_CODE_VOLTS, True):
+            raise RecordError(f"conversion {number} after the CAL_BYPASS wake-up is not a settled "
+                              f"CAL_BYPASS conversion at {FIRST_CODE_VOLTS} V")
+    return found[0]["code"], found[1]["code"]
+
+
+def auto_zero_open(record):
+    """Output common mode where the auto-zero first opens after the wake-up."""
+    opens = crossings(record["time"], record["v(az)"], LOGIC_THRESHOLD, rising=False)
+    if opens.size == 0:
+        raise RecordError("the auto-zero never opens")
+    when = float(opens[0])
+    return when, value_at(record["time"], record["v(xtop.op)"], when), \
+        value_at(record["time"], record["v(xtop.on)"], when)
+
+
+def check_crossed(items):
+    for item in items:
+        if item["real_code"] is None:
+            raise RecordError(f"no preamplifier crossing held to the end of the ramp at {item['done']:.3e} s")
+
+
 def check_full_scale(item):
     """The code near full scale must come from its own crossing."""
     lag = item["real_code"] - item["code"]
@@ -190,19 +226,16 @@ def check_full_scale(item):
                           f"crossing at {item['real_code']:.2f}, so the ramp timed out or the code is stale")
 
 
-def figures(record):
+def trimmed_figures(record):
     check_rails(record)
     found = conversions(record)
     trimmed = {volts: pick(found, volts, False) for volts in TRIMMED_VOLTS}
-    bypass = {volts: pick(found, volts, True) for volts in (0.2, 1.0)}
     full_scale = pick(found, FULL_SCALE_VOLTS, False)
-    for item in list(trimmed.values()) + list(bypass.values()) + [full_scale]:
-        if item["real_code"] is None:
-            raise RecordError(f"no preamplifier crossing held to the end of the ramp at {item['done']:.3e} s")
+    check_crossed(list(trimmed.values()) + [full_scale])
     check_full_scale(full_scale)
 
-    wake, _ = wake_time(record, 1, WAKES)
-    warm_wake, warm_valid = wake_time(record, WAKES, WAKES)
+    wake, _ = wake_time(record, 1, TRIMMED_WAKES)
+    warm_wake, warm_valid = wake_time(record, TRIMMED_WAKES, TRIMMED_WAKES)
     warm_code = int(round(value_at(record["time"], record["code"], warm_valid + 0.5 * PERIOD)))
 
     result = {
@@ -210,7 +243,6 @@ def figures(record):
         "code_error_lsb": max(abs(item["code"] - ideal_code(volts)) for volts, item in trimmed.items()),
         "gain_error_pct": gain_error_pct(trimmed[0.2]["real_code"], trimmed[1.0]["real_code"]),
         "gain_error_integer_pct": gain_error_pct(trimmed[0.2]["code"], trimmed[1.0]["code"]),
-        "gain_error_untrimmed_pct": gain_error_pct(bypass[0.2]["real_code"], bypass[1.0]["real_code"]),
         "warm_wake_us": warm_wake * 1e6,
         "warm_code": warm_code,
         "trim_code": trimmed[0.6]["trim"],
@@ -223,21 +255,51 @@ def figures(record):
     return result
 
 
+def untrimmed_figures(record):
+    check_rails(record)
+    wake_time(record, 1, 1)
+    found = conversions(record)
+    first, second = first_codes(found)
+    bypass = {volts: pick(found, volts, True) for volts in UNTRIMMED_VOLTS}
+    check_crossed(bypass.values())
+    az_open, op_level, on_level = auto_zero_open(record)
+    return {
+        "gain_error_untrimmed_pct": gain_error_pct(bypass[0.2]["real_code"], bypass[1.0]["real_code"]),
+        "first_code": first,
+        "second_code": second,
+        "first_code_step_lsb": abs(first - second),
+        "az_open_us": az_open * 1e6,
+        "op_at_az_open_v": op_level,
+        "on_at_az_open_v": on_level,
+    }
+
+
+def figures(trimmed, untrimmed):
+    """Every figure of the bench, the trimmed record's first."""
+    result = trimmed_figures(trimmed)
+    result.update(untrimmed_figures(untrimmed))
+    return result
+
+
+def show(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "convert.dat")
+    if len(argv) == 3:
+        paths = argv[1:]
+    elif len(argv) == 1 and "SIGNOFF_DIR" in os.environ:
+        paths = [os.path.join(os.environ["SIGNOFF_DIR"], name) for name in ("trimmed.dat", "untrimmed.dat")]
     else:
-        print("measure_convert: no record named and SIGNOFF_DIR unset", file=sys.stderr)
+        print("usage: measure_convert.py TRIMMED_DAT UNTRIMMED_DAT (or SIGNOFF_DIR set)", file=sys.stderr)
         return 1
     try:
-        result = figures(load(path))
+        result = figures(*(load(path) for path in paths))
     except (OSError, RecordError) as error:
         print(f"measure_convert: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    show(result)
     return 0
 
 

@@ -2,7 +2,7 @@
 # ============================================================================
 # mismatch_gain.py   Gain after trim over the convert bench's samples
 # ============================================================================
-"""Reads post.log of every mismatch sample of one corner's convert runs and
+"""Reads command.log of every mismatch sample of one corner's convert runs and
 prints each sample's gain error after trim with the mean, the sigma and the
 3-sigma edges. A missing, garbled or incomplete sample fails."""
 
@@ -41,7 +41,7 @@ def read_sample(path):
 def collect(folder, corner, count):
     samples = []
     for index in range(1, count + 1):
-        path = pathlib.Path(folder) / f"{corner}_sample_{index}" / "post.log"
+        path = pathlib.Path(folder) / f"{corner}_sample_{index}" / "command.log"
         if not path.is_file():
             raise SampleError(f"{path}: missing")
         samples.append(read_sample(path))

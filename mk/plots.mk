@@ -14,4 +14,4 @@ plots:
 	$(PYTHON) $(PLOT_DIR)/rc_code.py $(PLOT_DIR)/rc_code.png \
 	    $(foreach corner,$(CORNERS),$(PLOT_SPEC)/model/$(corner)/blocks/parameters.txt)
 	$(PYTHON) $(PLOT_DIR)/gain_trim.py $(PLOT_SPEC)/values.csv $(PLOT_DIR)/gain_trim.png
-	$(PYTHON) $(PLOT_DIR)/wake.py $(PLOT_SPEC)/convert/tt/convert.dat tt $(PLOT_DIR)/wake.png
+	$(PYTHON) $(PLOT_DIR)/wake.py $(PLOT_SPEC)/convert/tt/trimmed.dat tt $(PLOT_DIR)/wake.png

@@ -16,22 +16,36 @@ measure = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(measure)
 
 
-def standard(low_real=26.0, high_real=26.0 + 204.8 * 1.01, codes=(25, 128, 231),
-             bypass_reals=(24.0, 24.0 + 204.8 * 0.8), full_scale=(251, 251.4)):
+def standard(low_real=26.0, high_real=26.0 + 204.8 * 1.01, codes=(25, 128, 231), full_scale=(251, 251.4)):
     return [
         (36e-6, 0.6, False, codes[1], 128.2, 12),
         (42e-6, 0.2, False, codes[0], low_real, 12),
         (46e-6, 1.0, False, codes[2], high_real, 12),
         (56e-6, 1.08, False, full_scale[0], full_scale[1], 12),
-        (68e-6, 0.2, True, 24, bypass_reals[0], 14),
-        (74e-6, 1.0, True, 188, bypass_reals[1], 14),
     ]
 
 
-def run(tmp_path, conversions, **kwargs):
-    path = tmp_path / "convert.dat"
-    convert_record.write(path, convert_record.build(conversions, **kwargs))
-    return measure.figures(measure.load(path))
+def untrimmed(first_codes=(151, 151), bypass_reals=(24.0, 24.0 + 204.8 * 0.8)):
+    return [
+        (4.5e-6, 0.6, True, first_codes[0], first_codes[0] + 0.4, 12),
+        (10.6e-6, 0.6, True, first_codes[1], first_codes[1] + 0.4, 12),
+        (17e-6, 0.2, True, 24, bypass_reals[0], 12),
+        (19.5e-6, 1.0, True, 188, bypass_reals[1], 12),
+    ]
+
+
+def write_pair(tmp_path, trimmed_rows, untrimmed_rows):
+    paths = (tmp_path / "trimmed.dat", tmp_path / "untrimmed.dat")
+    convert_record.write(paths[0], trimmed_rows)
+    convert_record.write(paths[1], untrimmed_rows)
+    return paths
+
+
+def run(tmp_path, conversions, bypass_conversions=None, **kwargs):
+    bypass_conversions = untrimmed() if bypass_conversions is None else bypass_conversions
+    paths = write_pair(tmp_path, convert_record.build(conversions, **kwargs),
+                       convert_record.build_untrimmed(bypass_conversions))
+    return measure.figures(*(measure.load(path) for path in paths))
 
 
 # Known answers
@@ -75,9 +89,9 @@ def test_later_conversion_wins(tmp_path):
     for earlier, later, gain in ((first[0], first[1], 1.0), (first[1], first[0], 0.5)):
         conversions = standard(high_real=later)
         conversions.insert(2, (44.5e-6, 1.0, False, 230, earlier, 12))
-        starts = (53.5e-6, 62.5e-6, 74e-6, 80e-6)
+        starts = (53.5e-6, 62.5e-6)
         conversions[3:] = [(start,) + item[1:] for start, item in zip(starts, conversions[3:])]
-        result = run(tmp_path, conversions, bypass_wake=(71e-6, 72e-6))
+        result = run(tmp_path, conversions)
         assert result["gain_error_pct"] == pytest.approx(gain, abs=0.02)
 
 
@@ -136,8 +150,8 @@ def test_missing_full_scale_conversion_fails(tmp_path):
 
 # Missing and garbled input
 def test_missing_bypass_conversion_fails(tmp_path):
-    with pytest.raises(measure.RecordError):
-        run(tmp_path, standard()[:3])
+    with pytest.raises(measure.RecordError, match="CAL_BYPASS conversion at 1.0 V"):
+        run(tmp_path, standard(), untrimmed()[:3])
 
 
 def test_missing_crossing_fails(tmp_path):
@@ -154,28 +168,25 @@ def test_garbled_record_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    assert measure.main(["measure_convert.py", str(tmp_path / "absent.dat")]) == 1
+    paths = write_pair(tmp_path, convert_record.build(standard()), convert_record.build_untrimmed(untrimmed()))
+    assert measure.main(["measure_convert.py", str(paths[0]), str(tmp_path / "absent.dat")]) == 1
+    assert measure.main(["measure_convert.py", str(tmp_path / "absent.dat"), str(paths[1])]) == 1
 
 
 def test_wrong_columns_fail(tmp_path):
-    path = tmp_path / "convert.dat"
+    path = tmp_path / "trimmed.dat"
     path.write_text("time v(en)\n0 0\n1 1\n")
     with pytest.raises(measure.RecordError):
         measure.load(path)
 
 
 def test_missing_wake_up_fails(tmp_path):
-    path = tmp_path / "convert.dat"
-    rows = convert_record.build(standard(), bypass_wake=None)
-    convert_record.write(path, rows)
-    with pytest.raises(measure.RecordError):
-        measure.figures(measure.load(path))
+    with pytest.raises(measure.RecordError, match="EN rises 1 times"):
+        run(tmp_path, standard(), warm=None)
 
 
 def test_kickback_early_in_ramp_is_ignored(tmp_path):
-    path = tmp_path / "convert.dat"
-    convert_record.write(path, convert_record.build(standard(), kick=2))
-    result = measure.figures(measure.load(path))
+    result = run(tmp_path, standard(), kick=2)
     assert result["gain_error_pct"] == pytest.approx(1.0, abs=0.02)
 
 
@@ -186,11 +197,76 @@ def test_control_line_off_its_rails(tmp_path, column, level, fails):
     rows = convert_record.build(standard())
     index = convert_record.COLUMNS.index(column)
     rows[len(rows) // 2][index] = level
-    path = tmp_path / "convert.dat"
-    convert_record.write(path, rows)
-    record = measure.load(path)
+    paths = write_pair(tmp_path, rows, convert_record.build_untrimmed(untrimmed()))
+    records = [measure.load(path) for path in paths]
     if fails:
         with pytest.raises(measure.RecordError):
-            measure.figures(record)
+            measure.figures(*records)
     else:
-        assert measure.figures(record)["trim_code"] == 12
+        assert measure.figures(*records)["trim_code"] == 12
+
+
+# CAL_BYPASS record: untrimmed gain, first codes and auto-zero opening
+def test_untrimmed_gain_known_answer(tmp_path):
+    result = run(tmp_path, standard(), untrimmed(bypass_reals=(24.0, 24.0 + 204.8 * 0.773)))
+    assert result["gain_error_untrimmed_pct"] == pytest.approx(-22.7, abs=0.02)
+
+
+def test_untrimmed_gain_ignores_trimmed_record(tmp_path):
+    result = run(tmp_path, standard(high_real=26.0 + 204.8 * 0.9))
+    assert result["gain_error_pct"] == pytest.approx(-10.0, abs=0.02)
+    assert result["gain_error_untrimmed_pct"] == pytest.approx(-20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("first_codes, step", [((151, 151), 0), ((153, 151), 2), ((151, 153), 2)])
+def test_first_code_step_both_orders(tmp_path, first_codes, step):
+    result = run(tmp_path, standard(), untrimmed(first_codes=first_codes))
+    assert (result["first_code"], result["second_code"]) == first_codes
+    assert result["first_code_step_lsb"] == step
+
+
+def test_auto_zero_opening_known_answer(tmp_path):
+    result = run(tmp_path, standard())
+    assert result["az_open_us"] == pytest.approx(4.5 - 2 * 0.03125, abs=1e-3)
+    assert result["op_at_az_open_v"] == pytest.approx(convert_record.OUTPUT_AT_OPEN[0], abs=1e-3)
+    assert result["on_at_az_open_v"] == pytest.approx(convert_record.OUTPUT_AT_OPEN[1], abs=1e-4)
+
+
+def test_first_code_at_another_input_fails(tmp_path):
+    conversions = untrimmed()
+    conversions[1] = (conversions[1][0], 0.5) + conversions[1][2:]
+    with pytest.raises(measure.RecordError, match="conversion 2"):
+        run(tmp_path, standard(), conversions)
+
+
+def test_trimmed_first_code_fails(tmp_path):
+    conversions = untrimmed()
+    conversions[0] = conversions[0][:2] + (False,) + conversions[0][3:]
+    with pytest.raises(measure.RecordError, match="conversion 1"):
+        run(tmp_path, standard(), conversions)
+
+
+def test_records_swapped_fail(tmp_path):
+    paths = write_pair(tmp_path, convert_record.build(standard()), convert_record.build_untrimmed(untrimmed()))
+    with pytest.raises(measure.RecordError):
+        measure.figures(*(measure.load(path) for path in reversed(paths)))
+
+
+def test_missing_untrimmed_crossing_fails(tmp_path):
+    with pytest.raises(measure.RecordError, match="no preamplifier crossing"):
+        run(tmp_path, standard(), untrimmed(bypass_reals=(24.0, 400.0)))
+
+
+def test_garbled_untrimmed_record_fails(tmp_path):
+    paths = write_pair(tmp_path, convert_record.build(standard()), convert_record.build_untrimmed(untrimmed()))
+    text = paths[1].read_text().splitlines()
+    text[5] = text[5].rsplit(" ", 2)[0]
+    paths[1].write_text("\n".join(text) + "\n")
+    assert measure.main(["measure_convert.py", str(paths[0]), str(paths[1])]) == 1
+    with pytest.raises(measure.RecordError, match="unreadable row"):
+        measure.load(paths[1])
+
+
+def test_main_without_records_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure_convert.py"]) == 1

@@ -16,7 +16,7 @@ def write_samples(folder, gains, corner="tt"):
     for index, gain in enumerate(gains, start=1):
         sample = folder / f"{corner}_sample_{index}"
         sample.mkdir()
-        (sample / "post.log").write_text(f"wake_us = 33.1\ngain_error_pct = {gain}\ntrim_code = 12\n")
+        (sample / "command.log").write_text(f"wake_us = 33.1\ngain_error_pct = {gain}\ntrim_code = 12\n")
 
 
 # Known answers
@@ -51,21 +51,21 @@ def test_missing_sample_fails(tmp_path, capsys):
 
 def test_garbled_line_fails(tmp_path):
     write_samples(tmp_path, [0.3, 0.5])
-    (tmp_path / "tt_sample_2" / "post.log").write_text("gain_error_pct = 0.5\nTraceback (most recent call)\n")
+    (tmp_path / "tt_sample_2" / "command.log").write_text("gain_error_pct = 0.5\nTraceback (most recent call)\n")
     with pytest.raises(summary.SampleError):
         summary.collect(tmp_path, "tt", 2)
 
 
 def test_missing_figure_fails(tmp_path):
     write_samples(tmp_path, [0.3, 0.5])
-    (tmp_path / "tt_sample_1" / "post.log").write_text("trim_code = 12\n")
+    (tmp_path / "tt_sample_1" / "command.log").write_text("trim_code = 12\n")
     with pytest.raises(summary.SampleError):
         summary.collect(tmp_path, "tt", 2)
 
 
 def test_not_a_number_fails(tmp_path):
     write_samples(tmp_path, [0.3, 0.5])
-    (tmp_path / "tt_sample_1" / "post.log").write_text("gain_error_pct = nan\ntrim_code = 12\n")
+    (tmp_path / "tt_sample_1" / "command.log").write_text("gain_error_pct = nan\ntrim_code = 12\n")
     with pytest.raises(summary.SampleError):
         summary.collect(tmp_path, "tt", 2)
 
@@ -75,14 +75,16 @@ def test_one_sample_has_no_sigma():
         summary.statistics([0.4])
 
 
-def test_full_post_log_reads(tmp_path):
+def test_full_command_log_reads(tmp_path):
     sample = tmp_path / "tt_sample_1"
     sample.mkdir()
-    (sample / "post.log").write_text(
+    (sample / "command.log").write_text(
         "wake_us = 32.9759\ncode_error_lsb = 2.4\ngain_error_pct = -1.1652\ngain_error_integer_pct = -0.878906\n"
-        "gain_error_untrimmed_pct = -1.16596\nwarm_wake_us = 11.1863\nwarm_code = 253\ntrim_code = 12\n"
+        "warm_wake_us = 11.1863\nwarm_code = 253\ntrim_code = 12\n"
         "code_02 = 25\ncode_06 = 126\ncode_10 = 228\ncode_108 = 248\nreal_code_108 = 248.47\n"
-        "fullscale_code_error_lsb = 2.88\n")
-    values = summary.read_sample(sample / "post.log")
+        "fullscale_code_error_lsb = 2.88\ngain_error_untrimmed_pct = -1.16596\nfirst_code = 126\n"
+        "second_code = 126\nfirst_code_step_lsb = 0\naz_open_us = 4.0\nop_at_az_open_v = 0.8\n"
+        "on_at_az_open_v = 0.8\ncpu_trimmed_s = 1200.0\ncpu_untrimmed_s = 480.0\n")
+    values = summary.read_sample(sample / "command.log")
     assert values["gain_error_pct"] == pytest.approx(-1.1652)
     assert values["code_108"] == 248

@@ -89,11 +89,11 @@ def expand(text, names):
     return SUBSTITUTED.sub(lambda match: names[match.group(1)], text)
 
 
-def stage(name, folder, names):
+def stage(name, folder, names, source=DECK_DIR):
     """Writes the deck with its paths filled in. An included project file
     that names $ROOT itself (the d_cosim image path) gets a filled-in copy
     beside the deck, because ngspice leaves such names as they are."""
-    text = expand((DECK_DIR / f"{name}.sp").read_text(), names)
+    text = expand((Path(source) / f"{name}.sp").read_text(), names)
 
     def local_copy(match):
         path = Path(match.group(1))
@@ -115,10 +115,10 @@ def stage(name, folder, names):
 # Runs
 # ============================================================================
 
-def simulate(names, folder, environ):
-    """Runs the decks with ngspice, at most PARALLEL at a time, and returns
-    the CPU seconds of each. The first failure stops the others."""
-    decks = {name: stage(name, folder, paths(environ)) for name in names}
+def simulate(names, folder, environ, source=DECK_DIR):
+    """Runs the decks of source with ngspice, at most PARALLEL at a time,
+    and returns the CPU seconds of each. The first failure stops the others."""
+    decks = {name: stage(name, folder, paths(environ), source) for name in names}
     pending = list(names)
     running = {}
     cpu = {}
@@ -157,10 +157,11 @@ def simulate(names, folder, environ):
     return cpu
 
 
-def figures(name, folder):
+def figures(name, folder, expected=None):
     """The figures that a deck echoes, each exactly once and finite, from
     its standard output (.log). Its standard error (.err) must be there and
-    hold no failure."""
+    hold no failure. expected defaults to the deck's FIGURES entry."""
+    expected = FIGURES[name] if expected is None else expected
     log = folder / f"{name}.log"
     errors = folder / f"{name}.err"
     for number, line in enumerate(errors.read_text().splitlines(), 1):
@@ -171,7 +172,7 @@ def figures(name, folder):
         if FAILURE.search(line) and not FIGURE.match(line):
             raise BlockError(f"{log}:{number}: {line.strip()}")
         match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in FIGURES[name]:
+        if not match or match.group(1) not in expected:
             continue
         key, text = match.groups()
         if key in found:
@@ -183,7 +184,7 @@ def figures(name, folder):
         if not math.isfinite(value):
             raise BlockError(f"{log}:{number}: {key} is not finite ({text})")
         found[key] = value
-    missing = [key for key in FIGURES[name] if key not in found]
+    missing = [key for key in expected if key not in found]
     if missing:
         raise BlockError(f"{log}: no figure for {', '.join(missing)}")
     return found

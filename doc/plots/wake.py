@@ -2,9 +2,9 @@
 # ============================================================================
 # wake.py   Cold wake-up: integrator outputs and the code search
 # ============================================================================
-"""Plots the first wake-up of the convert bench's record at one corner.
+"""Plots the cold wake-up of the convert bench's trimmed record at one corner.
 
-usage: wake.py CONVERT_DAT CORNER OUT.png
+usage: wake.py TRIMMED_DAT CORNER OUT.png
 """
 
 import pathlib

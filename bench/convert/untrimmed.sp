@@ -1,7 +1,12 @@
-* convert.sp   Cold wake-up, trimmed and untrimmed conversions, warm wake-up
+* untrimmed.sp   CAL_BYPASS wake-up, first codes and untrimmed gain
 * ============================================================================
-* The figures come from bench/measure_convert.py, which reads convert.dat.
+* The transient starts from the operating point with EN low, which is the
+* state that power-down leaves. CAL_BYPASS skips the search, so the first
+* ramp follows the 96-cycle wake phase directly, and the second one follows
+* a normal 32-cycle reset. bench/measure_convert.py reads untrimmed.dat.
 
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/spice/lt_top.spice
 .include $ROOT/spice/lt_integrator.spice
 .include $ROOT/bench/lib/bench_bias.spice
@@ -12,18 +17,13 @@
 * ----------------------------------------------------------------------------
 * Test sequence, stepped by the converter's own DONE pulses
 * ----------------------------------------------------------------------------
-* A ripple counter of DONE pulses picks the input and the mode for the next
-* conversion, so every conversion sees a settled input whatever the corner.
-* The input steps at DONE, early in the 1 us tracking phase. CAL_BYPASS and
-* KEEP are read at a wake-up, so EN drops for 1 us before each mode change.
-*   count 0: cold wake-up at 0.6 V, first code
-*   count 1: 0.2 V, trimmed
-*   count 2: 1.0 V, trimmed
-*   count 3: 1.08 V, trimmed, near the top of the ramp
-*   count 4: EN low, CAL_BYPASS high, wake-up and 0.2 V
-*   count 5: 1.0 V, CAL_BYPASS
-*   count 6: EN low, CAL_BYPASS low, KEEP high, warm wake-up at 1.1 V
-*   count 7: the run stops 0.1 us later, as no figure needs more
+* The untrimmed ramp runs about 23 % longer at ss_cold and shorter at
+* ff_hot, so the input steps at DONE, early in the 1 us tracking phase.
+*   count 0: wake-up at 0.6 V, first code
+*   count 1: 0.6 V, second code
+*   count 2: 0.2 V
+*   count 3: 1.0 V
+*   count 4: the run stops 0.1 us later, as no figure needs more
 adone [done] [done_d] bench_adc
 aq0   nq0 done_d NULL NULL q0 nq0 bench_dff
 aq1   nq1 nq0    NULL NULL q1 nq1 bench_dff
@@ -33,37 +33,28 @@ adac  [q0 q1 q2] [c0 c1 c2] bench_dac
 .model bench_dff d_dff clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n fall_delay=0.1n
 .model bench_dac dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
 
-* EN returns 1 us after counts 4 and 6, through a bench delay line
-bsl   sleep_a 0 v = abs(v(count) - 4) < 0.5 || abs(v(count) - 6) < 0.5 ? 1 : 0
-asl   [sleep_a] [sleep_d] bench_adc
-adl   sleep_d sleep_late bench_delay
-adc2  [sleep_late] [late] bench_dac
-.model bench_delay d_buffer rise_delay=1u fall_delay=1u
-
-* Stop flag, raised 0.1 us after the warm wake-up's code
-bst   stop_a 0 v = v(count) > 6.5 ? 1 : 0
+* Stop flag, raised 0.1 us after the 1.0 V code
+bst   stop_a 0 v = v(count) > 3.5 ? 1 : 0
 ast   [stop_a] [stop_d] bench_adc
 aht   stop_d stop_late bench_hold
 adc3  [stop_late] [halt] bench_dac
 .model bench_hold d_buffer rise_delay=0.1u fall_delay=0.1u
 
 bcnt  count 0 v = v(c0) + 2*v(c1) + 4*v(c2)
-bin   vin_s 0 v = v(count) < 0.5 ? 0.6 : v(count) < 1.5 ? 0.2 : v(count) < 2.5 ? 1.0
-+                 : v(count) < 3.5 ? 1.08 : v(count) < 4.5 ? 0.2 : v(count) < 5.5 ? 1.0 : 1.1
+bin   vin_s 0 v = v(count) < 1.5 ? 0.6 : v(count) < 2.5 ? 0.2 : 1.0
 rin   vin_s vin 10k
 
 * ----------------------------------------------------------------------------
 * Clock and control pins
 * ----------------------------------------------------------------------------
+ven   en_s   0 pwl(0 0 1u 0 1.0005u {vddd})
+ren   en_s   en 50
 vrst  rstn_s 0 pwl(0 0 0.3u 0 0.3005u {vddd})
 rrst  rstn_s rst_n 50
-ben   en_s  0 v = (time > 1u ? {vddd} : 0)*(1 - v(sleep_a)*(1 - v(late)))
-ren   en_s  en 50
-bbyp  byp_s 0 v = abs(v(count) - 4.5) < 1 ? {vddd} : 0
-rbyp  byp_s cal_bypass 50
-bkeep keep_s 0 v = v(count) > 5.5 ? {vddd} : 0
-rkeep keep_s keep 50
-vrec  recal 0 0
+vbyp  byp_s  0 {vddd}
+rbyp  byp_s  cal_bypass 50
+vkeep keep   0 0
+vrec  recal  0 0
 
 * ----------------------------------------------------------------------------
 * Converter
@@ -88,16 +79,14 @@ cl7 dout7 0 10f
 cl8 valid 0 10f
 cl9 done  0 10f
 
-* The record is kept on the simulator's own time points. Interpolated onto a
-* fixed grid it put tens of volts of false overshoot on the control edges.
-* The 1.08 V conversion adds at most 293 clock periods (timeout, reset and
-* start), 9.2 us.
+* A bypass conversion at 1.0 V ends near 9 us after its reset at ss_cold.
+* The record is kept on the simulator's own time points.
 .options klu
-.tran 1n 87.2u 0 10n
+.tran 1n 40u 0 10n
 
 .control
 set num_threads=1
-save v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s)
+save v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s) v(az)
 + v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xtop.xcmp.op) v(xtop.xcmp.om) v(xtop.op) v(xtop.on) v(halt)
@@ -108,7 +97,7 @@ let trimcode = 16*(v(trim4) gt 0.8) + 8*(v(trim3) gt 0.8) + 4*(v(trim2) gt 0.8) 
 let preamp = v(xtop.xcmp.op) - v(xtop.xcmp.om)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s) code trimcode preamp
-+ v(xtop.op) v(xtop.on)
+wrdata untrimmed.dat v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s) code trimcode preamp
++ v(xtop.op) v(xtop.on) v(az)
 .endc
 .end
