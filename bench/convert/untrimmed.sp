@@ -79,8 +79,9 @@ cl7 dout7 0 10f
 cl8 valid 0 10f
 cl9 done  0 10f
 
-* A bypass conversion at 1.0 V ends near 9 us after its reset at ss_cold.
-* The record is kept on the simulator's own time points.
+* The stop flag ends the run near 24 us at tt and 28 us at ss_cold, where
+* the 1.0 V ramp crosses at 283 periods. The record is kept on the
+* simulator's own time points.
 .options klu
 .tran 1n 40u 0 10n
 
