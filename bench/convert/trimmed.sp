@@ -102,8 +102,51 @@ save v(en) v(valid) v(done) v(rst_int) v(trk) v(cal_bypass) v(vin_s) v(az)
 + v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xtop.xcmp.op) v(xtop.xcmp.om) v(xtop.op) v(xtop.on) v(halt)
++ v(vin) i(vrp) i(vrn) i(vmd) i(vlo)
 stop when v(halt) > 0.5
 run
+
+* Charge drawn from each reference and from the input, over the cold
+* wake-up (EN to the first code) and over the conversion at 1.0 V (DONE
+* to DONE, with its reset and tracking), in pC
+meas tran en_rise when v(en)=0.8 rise=1
+meas tran wake_done when v(done)=0.8 rise=1
+meas tran conv_start when v(done)=0.8 rise=2
+meas tran conv_done when v(done)=0.8 rise=3
+let iin = (v(vin_s) - v(vin))/10k
+let conv_us = (conv_done - conv_start)*1e6
+echo "conv_us = $&conv_us"
+meas tran q_wake_vrp integ i(vrp) from=$&en_rise to=$&wake_done
+meas tran q_conv_vrp integ i(vrp) from=$&conv_start to=$&conv_done
+meas tran q_wake_vrn integ i(vrn) from=$&en_rise to=$&wake_done
+meas tran q_conv_vrn integ i(vrn) from=$&conv_start to=$&conv_done
+meas tran q_wake_vmd integ i(vmd) from=$&en_rise to=$&wake_done
+meas tran q_conv_vmd integ i(vmd) from=$&conv_start to=$&conv_done
+meas tran q_wake_vlo integ i(vlo) from=$&en_rise to=$&wake_done
+meas tran q_conv_vlo integ i(vlo) from=$&conv_start to=$&conv_done
+meas tran q_wake_vin integ iin from=$&en_rise to=$&wake_done
+meas tran q_conv_vin integ iin from=$&conv_start to=$&conv_done
+let q_wake_vrp_pc = -q_wake_vrp*1e12
+echo "q_wake_vrp_pc = $&q_wake_vrp_pc"
+let q_conv_vrp_pc = -q_conv_vrp*1e12
+echo "q_conv_vrp_pc = $&q_conv_vrp_pc"
+let q_wake_vrn_pc = -q_wake_vrn*1e12
+echo "q_wake_vrn_pc = $&q_wake_vrn_pc"
+let q_conv_vrn_pc = -q_conv_vrn*1e12
+echo "q_conv_vrn_pc = $&q_conv_vrn_pc"
+let q_wake_vmd_pc = -q_wake_vmd*1e12
+echo "q_wake_vmd_pc = $&q_wake_vmd_pc"
+let q_conv_vmd_pc = -q_conv_vmd*1e12
+echo "q_conv_vmd_pc = $&q_conv_vmd_pc"
+let q_wake_vlo_pc = -q_wake_vlo*1e12
+echo "q_wake_vlo_pc = $&q_wake_vlo_pc"
+let q_conv_vlo_pc = -q_conv_vlo*1e12
+echo "q_conv_vlo_pc = $&q_conv_vlo_pc"
+let q_wake_vin_pc = q_wake_vin*1e12
+echo "q_wake_vin_pc = $&q_wake_vin_pc"
+let q_conv_vin_pc = q_conv_vin*1e12
+echo "q_conv_vin_pc = $&q_conv_vin_pc"
+
 let code = 128*(v(dout7) gt 0.8) + 64*(v(dout6) gt 0.8) + 32*(v(dout5) gt 0.8) + 16*(v(dout4) gt 0.8) + 8*(v(dout3) gt 0.8) + 4*(v(dout2) gt 0.8) + 2*(v(dout1) gt 0.8) + (v(dout0) gt 0.8)
 let trimcode = 16*(v(trim4) gt 0.8) + 8*(v(trim3) gt 0.8) + 4*(v(trim2) gt 0.8) + 2*(v(trim1) gt 0.8) + (v(trim0) gt 0.8)
 let preamp = v(xtop.xcmp.op) - v(xtop.xcmp.om)
