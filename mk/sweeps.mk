@@ -3,7 +3,7 @@
 # =============================================================================
 
 CROSSINGS         := bench/crossings.toml
-CROSSING_BENCHES  := trim stability startup offset opbias powerdown bypass model
+CROSSING_BENCHES  := trim stability startup offset opbias powerdown bypass model model_hot
 CROSSING_DIR      := build/crossings
 MISMATCH_SAMPLES  := 6
 MISMATCH_DIR      := build/mismatch

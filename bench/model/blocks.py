@@ -388,10 +388,11 @@ def write(path, title, values):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run(folder, environ=None):
+def run(folder, environ=None, midscale_run=True):
     """Runs every block deck at the corner of the environment in folder,
     writes the parameter file and midscale.txt there and returns what they
-    hold, with the consistency checks and the CPU time of each deck."""
+    hold, with the consistency checks and the CPU time of each deck. Without
+    midscale_run the mid-scale conversion is left out, and so is its file."""
     environ = dict(os.environ if environ is None else environ)
     corner = environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -403,21 +404,24 @@ def run(folder, environ=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
-    cpu = simulate(DECKS, folder, environ)
+    decks = DECKS if midscale_run else tuple(name for name in DECKS if name != "midscale")
+    cpu = simulate(decks, folder, environ)
     rc_gain = figures("rc_gain", folder)
     ramp = figures("ramp_start", folder)
     comparator = figures("comparator_path", folder)
-    figures("midscale", folder)
     result, checks = parameters(corner, rc_gain, ramp, comparator)
-    conversion = midscale(folder)
-
     write(folder / PARAMETER_FILE, f"Model parameters from the block runs at {corner}", result)
-    write(folder / MIDSCALE_FILE, f"Transistor-level mid-scale conversion at {corner}", conversion)
+
+    conversion = None
+    if midscale_run:
+        figures("midscale", folder)
+        conversion = midscale(folder)
+        write(folder / MIDSCALE_FILE, f"Transistor-level mid-scale conversion at {corner}", conversion)
     return {
         "parameters": result,
         "midscale": conversion,
         "checks": checks,
         "cpu": cpu,
         "parameter_file": folder / PARAMETER_FILE,
-        "midscale_file": folder / MIDSCALE_FILE,
+        "midscale_file": folder / MIDSCALE_FILE if midscale_run else None,
     }

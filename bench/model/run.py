@@ -22,7 +22,14 @@ def show(name, value):
         print(f"{name} = {value}")
 
 
-def main():
+def main(argv):
+    # The points at 1.62 V and 85 C judge the model alone, so they can leave
+    # out the transistor conversion that only the agreement row needs
+    if argv[1:] not in ([], ["--no-midscale"]):
+        print("model: the only option is --no-midscale", file=sys.stderr)
+        return 1
+    midscale_run = not argv[1:]
+
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("model: SIGNOFF_DIR is not set", file=sys.stderr)
@@ -31,7 +38,7 @@ def main():
 
     # Block runs, then the model with their parameters
     try:
-        measured = blocks.run(folder / "blocks")
+        measured = blocks.run(folder / "blocks", midscale_run=midscale_run)
         model = model_run.run(measured["parameter_file"], folder / "icarus")
     except (OSError, blocks.BlockError, model_run.ModelRunError, linearity.LinearityError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -58,6 +65,8 @@ def main():
 
     # Mid-scale agreement at the nominal code
     transistor = measured["midscale"]
+    if transistor is None:
+        return 0
     show("midscale_code", transistor["code"])
     show("midscale_code_real", transistor["code_real"])
     show("model_midscale_code", model["midscale_code"])
@@ -70,4 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
