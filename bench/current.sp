@@ -1,10 +1,12 @@
-* current.sp   Supply current of both supplies over one conversion
+* current.sp   Supply current of both supplies while converting
 * ============================================================================
 * The sequencer is its synthesised netlist of kit cells, so its share of the
 * VDDD current is that of real gates. CAL_BYPASS skips the search to keep
-* the run short, because the gate netlist costs over two CPU minutes per
-* simulated microsecond. The conversion is taken from the start of its ramp
-* sequence (trk falling) to its DONE pulse, at mid-scale input.
+* the run short, because the gate netlist costs about two CPU minutes per
+* simulated microsecond. The current is averaged over the first 64 clock
+* periods of the conversion at mid-scale input, from the start of its ramp
+* sequence (trk falling): the hold, the auto-zero release, the swap and 61
+* periods of the ramp.
 
 .include $ROOT/spice/lt_top.spice
 .include $ROOT/spice/lt_integrator.spice
@@ -53,19 +55,23 @@ cl7 dout7 0 10f
 cl8 valid 0 10f
 cl9 done  0 10f
 
-* KLU halves the time of the gate netlist
+* KLU halves the time of the gate netlist. The window ends at about 5.29 us.
 .options klu
-.tran 1n 8.2u 0 10n
+.tran 1n 5.4u 0 10n
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(done) v(trk)
-
-* Nothing after the DONE pulse is measured
-stop when v(done) > 1.2
+save i(vdda) i(vddd) v(trk)
 run
 meas tran tfirst when v(trk)=0.8 fall=1 td=1u
-meas tran tsecond when v(done)=0.8 rise=1
+let tsecond = tfirst + 64*31.25n
+
+* meas clips a window at the end of the run, so a short run must stop here
+let tend = time[length(time) - 1]
+if tsecond > tend
+  echo "current: the run ends before the 64-period window"
+  quit 1
+end
 meas tran ia avg i(vdda) from=$&tfirst to=$&tsecond
 meas tran id avg i(vddd) from=$&tfirst to=$&tsecond
 let idd_ma = -(ia + id)*1e3
