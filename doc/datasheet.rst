@@ -15,8 +15,8 @@ through a 10 kOhm source, and is powered down between conversions. A
 fully differential active-RC integrator ramps a 0.5 V reference difference,
 and an auto-zeroed comparator stops a 32 MHz count when the ramp crosses the
 held input. The gain of such a converter follows the absolute RC product,
-which the kit's models spread by +26 % (ss_cold) and -22 % (ff_hot) at a
-fixed capacitor code. At each cold wake-up lumtick therefore runs the RC
+which the kit's models spread by +24.5 % (ss_cold) and -22.1 % (ff_hot) at
+a fixed capacitor code (trim bench, extracted core, RC at code 12). At each cold wake-up lumtick therefore runs the RC
 auto-calibration loop of a direct-conversion tuner baseband (M.-C. Kuo et
 al., "A 1.2 V 114 mW Dual-Band Direct-Conversion DVB-H Tuner in 0.13 um
 CMOS", Section IV-B). A five-step binary search sets a 5-bit feedback
@@ -214,8 +214,10 @@ high. VALID falls with EN.
 3.4 KEEP, RECAL and CAL_BYPASS
 ------------------------------
 
-KEEP and CAL_BYPASS are read when the wake phase ends. With KEEP high and a
-valid stored code, the search is skipped and the stored code is used. RECAL
+KEEP and CAL_BYPASS are read on the rising CLK edge on which the sequencer
+leaves its idle state, the third after EN rises, which also starts the wake
+phase (section 9.2). With KEEP high and a valid stored code, the search is
+skipped and the stored code is used. RECAL
 clears the valid flag asynchronously, so the next wake-up calibrates. With
 CAL_BYPASS high the nominal code 01100 (12) is used and nothing is stored.
 A CAL_BYPASS conversion ramp runs to 383 counts, so that an untrimmed slow
@@ -807,8 +809,116 @@ The OTA fault was meant to cut the gain below 25. The miswire that keeps
 the OTA biased gives 32 to 37, and the INL row fails by far, because the
 gain collapses toward the top of the ramp.
 
-9. Integration notes
-====================
+9. Interface
+============
+
+9.1 Outputs
+-----------
+
+DOUT, VALID and DONE are flip-flop outputs of the sequencer, clocked on the
+rising edge of CLK. The edge that ends a conversion writes the new code to
+DOUT, raises DONE for exactly one clock period and, after a wake-up, raises
+VALID. The timing is given in the table below, from the RTL and from
+OpenSTA on the routed sequencer of the flow bench (50 fF on each output).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - DOUT, DONE and VALID after the rising CLK edge
+     - 1.0 ns at tt, 0.63 to 2.03 ns over the flow's fast and slow corners
+   * - DONE high time
+     - one CLK period
+   * - DOUT stable after DONE rises
+     - until the next DONE, at least 38 CLK periods (1.19 us)
+   * - Interval between DONE pulses
+     - 38 periods plus the code: 38 (code 0) to 293 (code 255), up to 421
+       with CAL_BYPASS
+   * - EN high to the first DONE, CAL_BYPASS or KEEP
+     - 104 to 105 periods plus the code (383 at most with CAL_BYPASS)
+   * - VALID and DONE after EN falls
+     - 0.79 to 2.33 ns, asynchronous
+   * - DOUT after RST_N falls
+     - cleared to 0 in 0.61 to 1.61 ns, asynchronous
+
+DOUT can be read on any rising CLK edge from the one after DONE rises until
+DONE rises again. The timing drawing below shows one conversion ending.
+
+::
+
+   CLK    _/^^^^\____/^^^^\____/^^^^\____/^^^^\____/^^^^\___
+                     :         :
+   DONE   ___________/^^^^^^^^^\_____________________________
+                     :
+   DOUT   ===========X===== new code, held 38 or more periods
+                     :
+   VALID  ___________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^  (first code only)
+
+EN low clears VALID and DONE and leaves DOUT at its last code. RST_N low
+clears DOUT to 0.
+
+9.2 Wake-up, KEEP and CAL_BYPASS
+--------------------------------
+
+EN is taken through a two-flop synchroniser. The sequencer leaves its idle
+state on the third rising CLK edge after EN rises, and KEEP and CAL_BYPASS
+are read on that edge: they must be set before EN rises and held for at
+least four CLK periods after it. The choice holds until EN falls. The wake
+phase of 96 cycles starts on the same edge.
+
+EN low powers the analog blocks down and resets the phase machine
+asynchronously, so CLK may stop with it. The stored code and its valid flag
+are kept. The sequencer takes any low pulse longer than the reset pulse of
+its flip-flops. On transistors, EN was held low for 1 us before the warm
+wake-up of the convert bench, and the start-up bench starts the loops from
+either rail, so a wake-up after any shorter low time settles within the
+wake phase as well.
+
+9.3 Resets
+----------
+
+RST_N is an asynchronous reset, low at power-up. It clears the stored code
+to 01100 and its valid flag, clears DOUT and holds the phase machine idle.
+It may be released at any time. Every flip-flop that it releases holds its
+reset value at the next edge while the phase machine is idle, except the
+first stage of the EN synchroniser, so a release close to a CLK edge can't
+corrupt a state. RECAL clears the valid flag asynchronously while it is
+high, so the next wake-up calibrates.
+
+9.4 Clock
+---------
+
+The search sets the RC product to 129.5 CLK periods, so the gain after trim
+does not depend on the clock frequency, while the RC that the code range
+must reach does. At the kit's RC extremes the code range has 0.32 % of RC
+to spare for the lowest-RC part and 1.77 % for the highest-RC part (section
+5), so CLK must lie between 31.90 and 32.56 MHz. The wake and conversion
+times scale with the period.
+
+From trial code 8 up, a calibration ramp is released on the falling CLK
+edge, and its last kept crossing is 130 periods less the high time of CLK.
+The thresholds assume a duty cycle of 50 %. A duty-cycle error of 5 %
+(45 or 55 %) moves that crossing by 0.05 periods, 0.039 % of 129.5, and the
+gain after trim by the same 0.04 %, of either sign. Conversion ramps and
+calibration ramps below code 8 are released on the rising edge and do not
+depend on the duty cycle. The StrongARM latch resolves while CLK is high, in
+2 to 3.2 ns at 1 LSB of overdrive, which a high time of 14 ns (45 %) holds
+with a wide margin.
+
+9.5 Input range
+---------------
+
+An input below VLO reads crossed at the first latch edge of the ramp, so
+the code is 0. An input above the top of the ramp reaches the conversion
+timeout of 255 counts, so the code is 255. The codes never wrap. At 1.1 V
+the convert bench reads 253 to 255 over the corners, within the gain error
+after trim. These codes follow from the RTL. The transistor benches convert
+0.2 to 1.1 V only.
+
+9.6 Analog inputs and references
+--------------------------------
 
 The PMIC must supply the following, and every bench feeds the IP through
 these impedances.
@@ -837,6 +947,11 @@ these impedances.
    * - CLK
      - 32 MHz, running through the wake-up and every conversion. A stopped
        clock leaves the phase machine where it is, and EN low resets it.
+
+{CHARGES}
+
+9.7 Supplies and temperature
+----------------------------
 
 VDDA and VDDD may sit at opposite ends of 1.62 to 1.98 V. The short
 benches and the model bench were run with them so (``make crossings``,

@@ -366,3 +366,38 @@ ratio or the references, so the architecture is as reviewed before.
        stated in the datasheet.
      - model bench, rows landing_window_low and landing_window_high;
        make crossings
+
+6. Finding on the cost of CI
+============================
+
+CI of the release above was run again in a fresh clone with an empty HOME,
+once on 8 cores and once restricted to two, as a machine with two cores
+runs it. The case below failed there. Its fix cut benches and added no
+circuit change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI took 184 CPU minutes of tools, 1,886 s on 8 cores and 5,530 s
+       (92 of CI's 120 minutes) on two cores, before the runs that the
+       next releases add (a model population at every corner, and the
+       sampler and comparator extracted in every bench that holds them).
+       The convert bench alone ran 25 CPU minutes a corner.
+     - serious
+     - The convert bench runs its CAL_BYPASS wake-up in a deck of its own
+       beside the trimmed one, and takes over the first-code figures, so
+       the wakecode bench is gone. Every deck stops after the last edge
+       that a figure needs. The current bench averages over the first 64
+       periods of the conversion. The model's points at 1.62 V and 85 C
+       leave out the mid-scale transistor conversion. The short benches
+       run shorter or with KLU where their figures stayed equal (design
+       notes, section 18).
+     - CPU table of the README, from the CI run of this release; design
+       notes, section 18, with the figures of every row before and after
