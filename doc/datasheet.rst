@@ -945,10 +945,50 @@ these impedances.
        0.3 V below VDDA. The pin sits 0.79 V below VDDA at ss_cold (opbias
        bench).
    * - CLK
-     - 32 MHz, running through the wake-up and every conversion. A stopped
-       clock leaves the phase machine where it is, and EN low resets it.
+     - 32 MHz at a 50 % duty cycle (section 9.4), running through the
+       wake-up and every conversion. A stopped clock leaves the phase
+       machine where it is, and EN low resets it.
 
-{CHARGES}
+The references are loaded while EN is high, mostly by the VCM divider
+(about 98 kOhm from VREFP to VREFN) and the integrator's input resistors.
+The table below gives the charge that each pin's source delivers into the
+IP, over a cold wake-up (EN to the first code) and over one conversion at
+1.0 V that follows one at 0.2 V (DONE to DONE, 8.31 us), from the convert
+bench at tt (extracted core, validation run of commit 23819e5). A negative
+charge flows out of the IP into the source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cold wake-up, 33.0 us
+     - One conversion, 8.31 us
+   * - VREFP
+     - 182.6 pC (5.54 uA)
+     - 46.0 pC (5.54 uA)
+   * - VREFN
+     - -181.6 pC
+     - -46.0 pC
+   * - VMID
+     - -0.28 pC
+     - 0.00 pC
+   * - VLO
+     - -2.38 pC
+     - -0.02 pC
+   * - VIN (through 10 kOhm)
+     - 0.11 pC
+     - 1.75 pC
+
+VIN is sampled on a hold capacitor of 2 pF. The input tracks during the
+reset phase, and the sample is taken when TRK falls, on the rising CLK edge
+32 periods after the previous DONE (96 periods after the sequencer leaves
+idle for the first conversion of a wake-up), three periods before the ramp
+starts. A step of 0.8 V between two conversions drew 1.75 pC, an effective
+input capacitance of 2.2 pF with the switches and wiring. The 10 kOhm
+source and 2.2 pF settle in 22 ns, so the 1 us of tracking leaves the
+sample settled to far below 1 LSB. VMID is read in the same way during the
+calibration ramps and draws almost no net charge, because the held level
+returns to VMID each time.
 
 9.7 Supplies and temperature
 ----------------------------

@@ -122,7 +122,7 @@ The design is kept in the following folders.
 | layout/ | the klayout.db script that draws the integrator core |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the analog path and its Icarus top |
-| bench/ | ngspice testbenches named for what they measure, the measurement scripts of the convert and noise benches, the linearity arithmetic, the model bench's block decks and driver in bench/model/, and shared bench sources |
+| bench/ | ngspice testbenches named for what they measure, the convert bench's two decks and driver in bench/convert/, the model bench's block decks and driver in bench/model/, the measurement scripts of the convert and noise benches, the linearity arithmetic, the crossed corners, and shared bench sources |
 | synth/ | the Yosys script and the netlister that turn the sequencer into a SPICE netlist of kit cells |
 | flow/ | the OpenROAD flow settings, SDC and run script of the sequencer, and the parser of the flow's reports |
 | tests/ | Icarus testbenches of the sequencer, pytest cases, and their inputs in tests/cases/ |
@@ -136,15 +136,15 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 | Command | What it does |
 |---|---|
-| `make run` | the convert bench at tt: a cold wake-up, trimmed, CAL_BYPASS and warm conversions (table below) |
+| `make run` | the convert bench at tt: a cold wake-up with trimmed and warm conversions, beside a CAL_BYPASS wake-up with its conversions (table below) |
 | `make layout` | draws the integrator core into build/gds/lt_core.gds (`make layout-png` renews the layout plot) |
 | `make test` | the Icarus tests of the sequencer and the pytest cases, then `signoff run`, whole, on signoff/lumtick.toml and signoff/lumtick_core.toml |
-| `make crossings` | the short benches at the crossed corners of bench/crossings.toml, outside CI |
+| `make crossings` | the short benches, the convert bench's CAL_BYPASS deck and the model at the crossed corners of bench/crossings.toml, outside CI |
 | `make mismatch` | the convert bench at tt over six mismatch samples, with each sample's gain after trim, outside CI |
 | `make flow` | the stock OpenROAD flow of the sequencer into build/flow, printing its slack and violations |
 | `make plots` | renews the datasheet plots from the outputs of a sign-off run (`PLOT_RUN`, by default build/signoff/lumtick); needs matplotlib |
 
-`make run` takes 21 to 43 minutes on one core, depending on the machine's load, and prints the figures of the convert bench at tt. The codes are given in the table below with their ideal values at zero gain error. The record of the run (EN, VALID, DONE, the reset, DOUT and TRIM as numbers, the preamplifier output and both integrator outputs) is written to build/signoff/lumtick.sim.convert/spec/convert/tt/convert.dat, with the deck and the ngspice log beside it. The run simulates the integrator core as its extracted layout and the sampler, comparator, bank switches and bias as schematics, so its rows print "on the schematic" and its last line names those schematic blocks.
+`make run` runs the convert bench at tt, whose two decks run side by side, one ngspice thread each: the trimmed deck (a cold wake-up from power-down with its search and first code, trimmed conversions at 0.2, 1.0 and 1.08 V, EN low for 1 us and a KEEP warm wake-up at 1.1 V) and the CAL_BYPASS deck (a wake-up from power-down with two conversions at 0.6 V, then 0.2 and 1.0 V). It takes about 36 minutes on a lightly loaded machine, the time of the trimmed deck, and prints the figures below, with the codes' ideal values at zero gain error. The records of the two decks (EN, VALID, DONE, the reset, tracking and auto-zero lines, DOUT and TRIM as numbers, the preamplifier output and both integrator outputs) are written to trimmed.dat and untrimmed.dat in build/signoff/lumtick.sim.convert/spec/convert/tt/, with the decks, their ngspice logs and the bench's output (command.log) beside them. The run simulates the integrator core as its extracted layout and the sampler, comparator, bank switches and bias as schematics, so its rows print "on the schematic" and its last line names those schematic blocks.
 
 | Figure | Conversion | Ideal |
 |---|---|---|
@@ -155,6 +155,8 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 | gain_error_pct, gain_error_integer_pct | gain error after trim from 0.2 and 1.0 V, real-valued and integer codes | 0 |
 | gain_error_untrimmed_pct | the same with CAL_BYPASS at code 12 | 0 |
 | warm_code, warm_wake_us | code of a warm wake-up at 1.1 V, and its time from EN | 255, at most 12 us |
+| first_code, second_code, first_code_step_lsb | first two codes at 0.6 V after the CAL_BYPASS wake-up, and their difference | 128, 128, 0 |
+| q_wake_PIN_pc, q_conv_PIN_pc | charge drawn from VREFP, VREFN, VMID, VLO and VIN over the cold wake-up and over the conversion at 1.0 V | datasheet, section 9.6 |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
