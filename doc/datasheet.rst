@@ -57,13 +57,13 @@ its corner, run and netlist.
    * - Input range
      - 0.1 to 1.1 V against VLO = 0.1 V
    * - Gain error after trim
-     - -0.86 to +0.93 %FS at the three corners (limit +-2 %FS)
+     - -1.16 to +0.18 %FS at the three corners (limit +-2 %FS)
    * - INL, DNL (model)
-     - 0.072 LSB, 0.060 LSB
+     - 0.083 LSB, 0.060 LSB
    * - Enable to first valid code
      - 33.3 us (limit 45 us)
    * - Supply current while converting
-     - 0.349 mA at tt, both supplies
+     - 0.346 mA at tt, both supplies
    * - Power-down current of VDDA
      - 0.168 uA at ff_hot
    * - Core area
@@ -231,7 +231,7 @@ The table below gives every row of the specification with its worst value
 over the corners at which it is judged: tt (1.8 V, 25 C), ss_cold (1.62 V,
 -40 C, high resistance and capacitance) and ff_hot (1.98 V, 85 C, low
 resistance and capacitance). Every figure comes from ``signoff run`` inside
-.ci/run on commit a1a9ffd in a fresh clone. "Extracted core" marks a
+.ci/run on commit d6578b7 in a fresh clone. "Extracted core" marks a
 bench that holds the drawn integrator core as its extracted layout
 (capacitance only), with the other blocks as schematics with junction areas
 and estimated wire loads. "Schematic" marks a bench without the core, and
@@ -261,9 +261,10 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - 33.3 us (tt 33.0, ff_hot 32.6)
      - ss_cold
      - extracted core
-   * - Supply current while converting, both supplies, logic as kit cells
+   * - Supply current while converting, both supplies, logic as kit cells,
+       over the first 64 periods of a conversion at mid-scale
      - at most 0.75 mA
-     - 0.349 mA
+     - 0.346 mA
      - tt
      - extracted core
    * - Power-down current of VDDA, taken from a transient
@@ -710,7 +711,9 @@ The drawn core has its own configuration of kind analog,
 signoff/lumtick_core.toml, with DRC, LVS and its trim span. CI
 (``.ci/run``) builds everything from source and runs both whole. Only a
 final line of SIGNOFF PASS is signed off. The benches are listed in the
-table below with the CPU time of one run in the same CI run.
+table below with their CPU time in the CI run of commit d6578b7 (command
+benches add up the CPU time of their decks, plain decks give the time of
+each run's own folder).
 
 .. list-table::
    :header-rows: 1
@@ -718,61 +721,60 @@ table below with the CPU time of one run in the same CI run.
    * - Bench
      - What it runs
      - Runs
-     - Time of one run
+     - CPU minutes, all runs
    * - convert
-     - whole converter, sequencer in d_cosim: cold wake-up, search, conversions at 0.2, 0.6, 1.0 and 1.08 V, CAL_BYPASS and KEEP wake-ups
+     - two decks side by side, sequencer in d_cosim: a cold wake-up with its search, trimmed conversions at 0.2, 0.6, 1.0 and 1.08 V and a KEEP wake-up; a CAL_BYPASS wake-up with conversions at 0.6 (twice), 0.2 and 1.0 V
      - 3 corners
-     - 42.6 to 43.0 min
+     - 158.7
    * - current
-     - one conversion with the sequencer as 237 kit cells
+     - the first 64 periods of a conversion, sequencer as 237 kit cells
      - tt
-     - 21.9 min
-   * - wakecode
-     - CAL_BYPASS wake-up from power-down and two conversions
-     - 3 corners
-     - 11.9 to 13.0 min
+     - 22.7
    * - model
      - four block decks (two at a time), the Icarus model and one transistor conversion at mid-scale
-     - 3 corners, each also at 1.62 V and 85 C
-     - 4.1 to 5.9 min
+     - 3 corners
+     - 20.2
+   * - model_hot
+     - the same without the transistor conversion
+     - 3 corners at 1.62 V and 85 C
+     - 11.2
    * - startup
      - three starts of integrator and preamplifier
      - 3 corners
-     - 4.3 to 4.5 min
+     - 12.3
    * - powerdown
      - transient with EN low
      - 3 corners
-     - 4.3 to 4.9 min
+     - 12.1
    * - flow
      - OpenROAD flow of the sequencer
      - once
-     - 4.3 min
+     - 6.8
    * - offset
-     - comparator and sampler with a bench ramp
+     - comparator and sampler with a bench ramp, to the first decision
      - 30 samples
-     - 0.3 to 0.4 min
+     - 8.2
    * - bankstep
      - bank capacitance at 32 codes
      - 30 samples
-     - 0.15 to 0.25 min
+     - 2.3
    * - trim, opbias, noise, stability
      - short transient, DC, AC and .noise runs
      - 3 corners (trim 5)
-     - 1.8 min at most
+     - 23.2
    * - logic
      - nine Icarus testbenches around the model
      - once
-     - 4 s
+     - 0.1
 
-The whole run took 3,068 s of wall time on 8 cores and 306 CPU minutes of
-tools, as printed by ``.ci/run``, of which the planted faults took 394 s of
-wall time. The times above run from the start to the end of each run's own
-folder, one ngspice thread each, with about eight runs at once, so they
-bound the CPU time of each run. A second run on commit c5c2d5d, which
-changed only the model's RC extremes and its code-range margin, gave the
-same figures in 2,702 s with 275 CPU minutes. The same benches took about
-half as long on the same machine in earlier runs. The 30-minute aim of CI is missed,
-and a machine with 2 cores is estimated at about 150 minutes.
+The whole run took 3,554 s of wall time on 8 cores and 285 CPU minutes of
+tools, as printed by ``.ci/run``, of which the planted faults took 475 s
+of wall time. The machine ran the previous release's benches about 1.8
+times slower than the machine of an earlier run of 184 CPU minutes, so the
+same work is about 150 CPU minutes at that speed. The budget of 140 CPU
+minutes and the 30-minute aim of CI are missed, and a machine with 2 cores
+is estimated at about 143 minutes at this speed and 80 at the faster one
+(signoff/pending).
 
 The sequencer is checked by nine self-checking Icarus testbenches around
 the real-number model with typed-in design values (the logic bench), on
@@ -952,43 +954,44 @@ these impedances.
 The references are loaded while EN is high, mostly by the VCM divider
 (about 98 kOhm from VREFP to VREFN) and the integrator's input resistors.
 The table below gives the charge that each pin's source delivers into the
-IP, over a cold wake-up (EN to the first code) and over one conversion at
-1.0 V that follows one at 0.2 V (DONE to DONE, 8.31 us), from the convert
-bench at tt (extracted core, validation run of commit 23819e5). A negative
-charge flows out of the IP into the source.
+IP over a cold wake-up (EN to the first code, 33 us) and over one
+conversion at 1.0 V that follows one at 0.2 V (DONE to DONE, 8.31 us at tt
+and ss_cold, 8.41 us at ff_hot), from the convert bench of the CI run of
+commit d6578b7 (extracted core). A negative charge flows out of the IP into
+the source.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
-     - Cold wake-up, 33.0 us
-     - One conversion, 8.31 us
+     - Cold wake-up, tt (ss_cold, ff_hot)
+     - One conversion, tt (ss_cold, ff_hot)
    * - VREFP
-     - 182.6 pC (5.54 uA)
-     - 46.0 pC (5.54 uA)
+     - 182.6 pC (167.1, 202.7)
+     - 46.0 pC (41.7, 52.2), 5.5 uA at tt
    * - VREFN
-     - -181.6 pC
-     - -46.0 pC
+     - -181.6 pC (-165.7, -201.8)
+     - -46.0 pC (-41.6, -52.2)
    * - VMID
-     - -0.28 pC
+     - -0.28 pC (-0.08, +0.17)
      - 0.00 pC
    * - VLO
-     - -2.38 pC
-     - -0.02 pC
+     - -2.38 pC (-2.49, -1.36)
+     - -0.02 pC (-0.03, -0.02)
    * - VIN (through 10 kOhm)
-     - 0.11 pC
-     - 1.75 pC
+     - 0.11 pC (0.14, 0.10)
+     - 1.75 pC (1.96, 1.55)
 
 VIN is sampled on a hold capacitor of 2 pF. The input tracks during the
 reset phase, and the sample is taken when TRK falls, on the rising CLK edge
 32 periods after the previous DONE (96 periods after the sequencer leaves
 idle for the first conversion of a wake-up), three periods before the ramp
-starts. A step of 0.8 V between two conversions drew 1.75 pC, an effective
-input capacitance of 2.2 pF with the switches and wiring. The 10 kOhm
-source and 2.2 pF settle in 22 ns, so the 1 us of tracking leaves the
-sample settled to far below 1 LSB. VMID is read in the same way during the
-calibration ramps and draws almost no net charge, because the held level
-returns to VMID each time.
+starts. A step of 0.8 V between two conversions drew 1.55 to 1.96 pC, an
+effective input capacitance of 1.9 to 2.5 pF with the switches and wiring
+(2.2 pF at tt). The 10 kOhm source and 2.5 pF settle with a time constant
+of 25 ns, so the 1 us of tracking leaves the sample settled to far below 1
+LSB. VMID is read in the same way during the calibration ramps and draws
+almost no net charge, because the held level returns to VMID each time.
 
 9.7 Supplies and temperature
 ----------------------------

@@ -1477,3 +1477,406 @@ comparison is strict again. The first extreme-RC run took the lowest RC
 from the wrong one of its two points (1.62 V instead of 1.98 V), and a part
 just past an extreme stopped the window step. A part at or past an extreme
 now keeps a one-sided window.
+
+18. Cost of CI
+==============
+
+CI of the release before this one took 184 CPU minutes of tools, 1,886 s of
+wall time on 8 cores and 5,530 s when restricted to two cores, 92 of CI's
+120 minutes (design review, section 6). The convert bench alone took three
+runs of 25 CPU minutes. Every row, fault and corner was kept, with its
+limit and its kind of netlist, and the runs were cut to what their rows
+need.
+
+18.1 Cost of the extracted core
+-------------------------------
+
+The wakecode bench took 4.95 CPU minutes at tt with the extracted core and
+3.0 with its schematic. A copy of its deck cut at 8.6 us was run both ways
+with ngspice's ``rusage all`` (one run each, at the same time). Both took
+14,300 accepted and 3,829 rejected time points and 74,981 Newton
+iterations, within 0.1 %, so the extracted netlist does not set the time
+step. Their load time differed, 166 s against 102 s. The layout draws each
+MOS as fingers, and extraction gives every finger its own BSIM4 instance:
+134 MOS in the core against 37 in the schematic, 14 of them shorted
+dummies. The kit's MOS models carry a body-resistor network, so every
+instance adds internal nodes (2,342 equations against 1,755). Merging the
+parallel fingers of the extracted netlist by multiplicity, as a diagnosis
+only, cut the run by 13 %. Dropping the extracted wiring capacitance or the
+dummy devices moved it by less than the scatter of the loaded machine,
+about 10 %. The widest fingers that stay in the same model bin would merge
+the OTA output stage into 15 um fingers and remove 16 of the converter's
+390 MOS instances, about 4 % of the load. The layout was not changed.
+
+18.2 Simulator options
+----------------------
+
+The same deck (extracted core, KLU) was run with the options below. None
+cut the Newton iterations, which set the CPU time, so none is used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Time points (accepted, rejected), iterations
+     - CPU time
+   * - none (KLU only)
+     - 14,300, 3,829, 74,981
+     - 185 s
+   * - clock with tanh edges of the same slope, no breakpoints
+     - 7,472, 3,873, 72,078
+     - 178 s
+   * - method=gear
+     - 19,995, 6,333, 104,986
+     - about 40 % more
+   * - itl4=30
+     - 14,300, 3,829, 74,981
+     - equal
+
+The gate netlist alone (current bench) gave the same picture: device bypass
+cut its time by 12 % (not used, note 8.2), trtol=25 by 7 % with the current
+moved by -0.7 %, reltol=3e-3 by 10 % with +0.8 %, and method=gear ran 49 %
+slower. KLU in the comparator-path deck of the model bench moved the droop
+from -0.932 to -0.948 mV and the preamplifier lag by 10 ps, because its
+held differences at reltol 1e-4 follow the solver's roundoff, so that deck
+keeps the default solver. KLU in the stability bench gave no gain and was
+left out.
+
+18.3 Convert bench in two decks
+-------------------------------
+
+The convert bench ran the cold wake-up, the trimmed conversions, a
+CAL_BYPASS wake-up with its conversions and the KEEP warm wake-up in one 79
+us transient. The locked rows tie the untrimmed gain to the convert bench,
+so the bench is now a command that runs two decks side by side through the
+model bench's deck runner. The trimmed deck keeps the cold wake-up from
+power-down with its first code, the trimmed conversions at 0.2, 1.0 and
+1.08 V and the KEEP warm wake-up, and ends at 65.5 us at tt. The CAL_BYPASS
+deck is the former wakecode deck, from the power-down operating point, with
+conversions at 0.2 and 1.0 V after its two codes at 0.6 V, stepped by DONE
+and stopped 0.1 us after the last one (23.7 us at tt, 27.5 us at ss_cold).
+It gives the untrimmed gain in the same way as before and the first-code
+figures, so the wakecode bench is gone and the first_code_step row reads
+the convert bench. ``make crossings`` runs the CAL_BYPASS deck alone at
+every crossing. At ss_cold the CAL_BYPASS deck's standard error reads "Too
+many iterations without convergence" right after its stop condition is met.
+The midscale deck of the model bench shows the same line at its own stop,
+and both records are complete, so it is not a failure of the run.
+
+The trimmed deck also prints the charge that each reference and the input
+draw over the cold wake-up and over one conversion at 1.0 V, for the
+datasheet's interface section.
+
+18.4 Current bench
+-----------------
+
+The gate netlist costs about 118 CPU seconds a simulated microsecond, and
+it must run from power-down through the 96-cycle wake phase before the
+conversion. A split of the bench into a converter run with the sequencer in
+d_cosim and a run of the gate netlist alone, driven by the first run's
+recorded comparator output and loaded as the analog top loads it, read
+0.348975 mA against 0.348923 mA, but saved only about 14 %, because the
+gate netlist still ran the whole 7.4 us. It was not kept. Its first form,
+both runs in one deck switched by ``.if``, stopped with "Undefined
+parameter [rrdl]": any ``.if`` stops ngspice from dropping unused models,
+and the kit's typical resistor file never defines rrdl, which one of its
+resistor models uses.
+
+The current is now averaged over the first 64 clock periods of the
+conversion from the fall of trk, which covers the hold, the auto-zero
+release, the swap and 61 periods of the ramp, and the run stops 0.1 us
+later. The VDDA current rises slowly while the integrator outputs ramp, so
+a shorter window reads low. One run at tt printed every window: 0.345481 mA
+over 32 periods, 0.346035 mA over 64, 0.347089 mA over 96 and 0.348923 mA
+to the DONE pulse, 131 periods. The 64-period figure is 0.83 % below the
+whole conversion's, and the run ends at 5.4 us instead of 7.4 us.
+
+18.5 Short benches and the model
+--------------------------------
+
+The start-up runs end 1 us after the 3 us limit, and a run stops with an
+error if any node still moves by more than 0.1 mV in its last 0.5 us, so
+each settle time is read against a settled level. At ss_cold every node was
+within 40 uV of its 6 us level by 4 us. The power-down start now holds EN
+low for 0.2 us, because it starts from the static power-down levels anyway.
+The power-down bench keeps its window from 6 to 9 us, because at tt the
+VDDA current still falls through it (3.38, 2.82 and 2.48 nA over 6 to 7, 7
+to 8 and 8 to 9 us), so the tt figure is a decay tail of about 2.9 nA,
+against about 2 nA settled. At ff_hot, where the row is decided, the tail
+is about 1 %. The offset runs stop at their first decision, the comparator
+trip runs of the model bench stop at theirs, and the bank-step and trim
+benches set the capacitor code with ``alter`` instead of a reset per code.
+Each changed bench printed every figure unchanged at tt and at its stress
+corner (table of section 18.6).
+
+The model's rows at 1.62 V and 85 C judge the model alone, so their points
+run as a bench of their own, model_hot, with the same block runs and model
+and without the mid-scale transistor conversion that only the agreement row
+at the locked corners needs. At tt, 1.62 V and 85 C it read an INL of
+0.0696 LSB, a DNL of 0.0600 LSB and incremental gains of 1951 and 931, as
+the model bench did there before.
+
+The OTA fault was also tried against the model's INL at 1.62 V and 85 C, to
+rerun the shorter bench. At tt and ss there the faulty part read 35.0 and
+28.9 LSB, but at ff the block runs stopped on their own consistency check
+(the ramp delay against the integrator's lag), so a catch there would
+partly rest on a run that stopped. The fault stays on the INL row at the
+locked corners.
+
+18.6 Figures before and after
+-----------------------------
+
+The table below gives every row at each corner, before the changes and
+after them, as "before, after". Before is the run of commit 367cdee in a
+fresh clone (``signoff run --only spec``), with the convert and current
+benches rerun by ``signoff sim`` in the same clone, because the loaded
+machine took them past their time-outs in the whole run. After is the CI
+run of commit d6578b7. Rows at 1.62 V and 85 C, or at -40 C and 85 C for
+the reach rows, stand under the process corner that they start from. Every
+figure is from the extracted core, the schematic or the model as in the
+README's key-parameter table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain_error
+     - -1.160, -1.160
+     - -0.8592, -0.8592
+     - 0.1808, 0.1808
+   * - offset
+     - -0.616 to 0.5094, -0.616 to 0.5094
+     - 
+     - 
+   * - wake_time
+     - 32.98, 32.98
+     - 33.25, 33.25
+     - 32.63, 32.63
+   * - supply_current
+     - 0.3489, 0.346
+     - 
+     - 
+   * - powerdown_current
+     - 0.002893, 0.002889
+     - 0.004769, 0.004715
+     - 0.1682, 0.1682
+   * - inl
+     - 0.07056, 0.07056
+     - 0.08086, 0.08086
+     - 0.08286, 0.08286
+   * - dnl
+     - 0.05342, 0.05342
+     - 0.05391, 0.05391
+     - 0.06042, 0.06042
+   * - trim_span
+     - 30.59, 30.59
+     - 30.61, 30.61
+     - 30.57, 30.57
+   * - trim_step
+     - 1.975, 1.975
+     - 1.977, 1.977
+     - 1.973, 1.973
+   * - function_typical
+     - 2.400, 2.400
+     - 
+     - 
+   * - function
+     - 2.400, 2.400
+     - 2.400, 2.400
+     - 0.6, 0.6
+   * - stability_diff
+     - 81.92, 81.92
+     - 71.96, 71.96
+     - 70.75, 70.75
+   * - stability_cm
+     - 93.59, 93.59
+     - 117.6, 117.6
+     - 75.26, 75.26
+   * - stability_preamp
+     - 93.67, 93.67
+     - 63.38, 63.38
+     - 95.43, 95.43
+   * - startup
+     - 1.802, 1.802
+     - 2.336, 2.336
+     - 1.526, 1.526
+   * - model_agreement
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - logic_bench
+     - 0, 0
+     - 
+     - 
+   * - logic_checked
+     - 2852, 2852
+     - 
+     - 
+   * - logic_reset
+     - 0, 0
+     - 
+     - 
+   * - flow_setup_slack
+     - 3.203, 3.203
+     - 
+     - 
+   * - flow_hold_slack
+     - 0.142, 0.142
+     - 
+     - 
+   * - flow_violations
+     - 0, 0
+     - 
+     - 
+   * - gain_error_untrimmed
+     - -1.162, -1.159
+     - 22.55, 22.57
+     - -22.72, -22.72
+   * - warm_wake
+     - 11.19, 11.19
+     - 11.22, 11.22
+     - 11.25, 11.25
+   * - inl_stretch
+     - 0.07056, 0.07056
+     - 0.08086, 0.08086
+     - 0.08286, 0.08286
+   * - trim_reach_low_rc
+     - 
+     - 
+     - 4.054, 4.054
+   * - trim_reach_high_rc
+     - 
+     - 3.901, 3.901
+     - 
+   * - ibias_current
+     - 0.9972, 0.9972
+     - 0.9929, 0.9929
+     - 1.000, 1.000
+   * - ibias_headroom
+     - 1.032, 1.032
+     - 0.7865, 0.7865
+     - 1.252, 1.252
+   * - first_code_step
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - bank_step_mismatch
+     - 1.982 to 1.991, 1.982 to 1.991
+     - 
+     - 
+   * - landing_window_low
+     - -1.578, -1.578
+     - -1.938, -1.938
+     - -0.9837, -0.9837
+   * - landing_window_high
+     - 1.445, 1.445
+     - 1.618, 1.618
+     - 1.626, 1.626
+   * - poly_resistor_noise
+     - 1.000, 1.000
+     - 1.000, 1.000
+     - 1, 1
+   * - decision_noise_gain
+     - 0.09617, 0.09617
+     - 0.06145, 0.06145
+     - 0.1203, 0.1203
+   * - inl_hot_low_supply
+     - 0.06958, 0.06958
+     - 0.0625, 0.0625
+     - 0.1062, 0.1062
+   * - dnl_hot_low_supply
+     - 0.05996, 0.05996
+     - 0.0625, 0.0625
+     - 0.05879, 0.05879
+   * - ota_gain_ramp_start
+     - 2212, 2212
+     - 2124, 2124
+     - 1883, 1883
+   * - ota_gain_ramp_end
+     - 1775, 1775
+     - 1463, 1463
+     - 1499, 1499
+   * - ota_gain_ramp_start_hot_low_supply
+     - 1951, 1951
+     - 2065, 2065
+     - 1729, 1729
+   * - ota_gain_ramp_end_hot_low_supply
+     - 930.8, 930.8
+     - 1020, 1020
+     - 794.9, 794.9
+   * - fullscale_code
+     - 2.880, 2.880
+     - 1.880, 1.880
+     - 0.12, 0.12
+
+Every code is equal, every gain within 0.02 %FS, every wake time within 1
+ns, and INL and DNL are equal to the last digit. The untrimmed gain moved
+most, from +22.553 to +22.569 % at ss_cold, because its conversions now
+follow a wake-up from the power-down operating point and two conversions at
+0.6 V, not 1 us of power-down after the trimmed conversions. The supply
+current reads 0.83 % lower over its 64-period window, as section 18.4
+gives. One current moved by more than 1 %. The power-down current at
+ss_cold moved from 4.769 to 4.715 nA (-1.1 %). It is a decay tail of a few
+nA still falling through the window at that corner, and the 10 ns print
+step of the power-down bench lifts the 1 ns step cap, so the tail is
+integrated on other time points. At ff_hot, where the row is decided, it
+moved by 1 pA (0.168163 to 0.168162 uA).
+
+
+18.7 CPU time
+-------------
+
+The CI run of commit d6578b7 took 3,554 s of wall time on 8 cores and 285
+CPU minutes of tools, and ended in SIGNOFF PASS for both configurations.
+The machine was slow that day. The wakecode bench of commit 367cdee took
+11.7 CPU minutes at tt alone on it, against at most 6.4 minutes in the run
+of 184 CPU minutes, and the old convert bench about 40 minutes a corner
+against 25.1. At that factor of about 1.9 the release's work is about 150
+CPU minutes on the faster machine, against the budget of 140, and CI's
+wall time is set by the trimmed deck at 40 CPU minutes a corner here. The
+runs side by side on this machine gave the savings below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - convert and wakecode at tt
+     - about 40 and 11.7 CPU minutes
+     - 40.2 and 13.6 (trimmed and CAL_BYPASS decks, CI run)
+   * - current at tt
+     - 1270 s (load 6 to 7)
+     - 888 s (load 6 to 9)
+   * - startup at ss_cold
+     - 235.8 s
+     - 143.9 s
+   * - powerdown at ff_hot
+     - 277.1 s
+     - 178.6 s
+   * - offset, three samples at tt
+     - 55.6 s
+     - 28.6 s
+   * - bankstep, three samples at tt
+     - 44.0 s
+     - 11.2 s
+   * - model block decks at tt (comparator path, RC, ramp start)
+     - 107, 69, 109 s
+     - 82, 33, 75 s
+
+The convert bench costs about as much as the old convert and wakecode
+benches together (53.8 against about 51.7 CPU minutes at tt, the old figure
+from a loaded run), because its CAL_BYPASS deck runs the conversions that
+the old deck ran and the wakecode deck's wake-up once more. Its gain is in
+the wall time, because its longest run fell from the 79 us deck to the 65.5
+us one. Three attempts at the budget are recorded above: the simulator
+options of section 18.2, the extracted netlist of section 18.1 and the
+bench cuts of sections 18.3 to 18.5. The next cut that this analysis points
+at is the number of MOS instances that every whole-circuit deck carries
+(about 390, of which the core's fingers are 134), which only a change of
+layout or circuit can cut. The budget stays open in signoff/pending with
+this run's figure.

@@ -183,7 +183,8 @@ review yet.
    * - A wake-up pull-down of 10 uA on each first-stage node of the OTA,
        released by the sensed output common mode.
      - The fix of T2, from the state that power-down leaves.
-     - startup and wakecode benches at every corner
+     - startup bench and the convert bench's CAL_BYPASS deck at every
+       corner
    * - The nulling resistor is 6.3 kOhm instead of 3.5 kOhm.
      - The reset loop's margin on the extracted core was 54.6 degrees at
        ff_hot (T6).
@@ -236,8 +237,8 @@ the design notes, sections 6 to 10.
      - serious
      - A wake-up pull-down adds 10 uA to each first-stage node of the OTA
        while the sensed output common mode is low.
-     - startup bench with the power-down start at every corner; wakecode
-       bench, row first_code_step at every corner
+     - startup bench with the power-down start at every corner; the
+       convert bench's CAL_BYPASS deck, row first_code_step at every corner
    * - T3
      - The 15 to 16 step switches 31 MIM units, so with 0.28 % per unit its
        sigma is 1.56 % of a step, and about one part in five would exceed

@@ -22,7 +22,7 @@ lumtick is an 8-bit single-slope housekeeping ADC for a power-management chip, b
 
 ## 1 Key parameters
 
-The table below gives each row of the specification, and the project's own rows, with its result from one run: `.ci/run` in a fresh clone of commit a1a9ffd, whose `signoff run` ended in SIGNOFF PASS for both configurations. The integrator core (OTA, CMFB, input and reset resistors, both MIM banks) is simulated as its extracted layout (capacitance only) in every bench that contains it. The other blocks are transistor-level schematics with junction areas and estimated wire loads, so a row reads "extracted core" where its bench contains the core, "schematic" where it does not, and "model" where the figure comes from the real-number model. Each row gives its worst value over the corners that it is judged at (tt 1.8 V 25 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C), and the rows marked 1.62 V, 85 C are judged at each of those process corners with the supply at 1.62 V and the temperature at 85 C. The datasheet (doc/datasheet.rst) gives the same figures with their operating conditions.
+The table below gives each row of the specification, and the project's own rows, with its result from one run: `.ci/run` in a fresh clone of commit d6578b7, whose `signoff run` ended in SIGNOFF PASS for both configurations. The integrator core (OTA, CMFB, input and reset resistors, both MIM banks) is simulated as its extracted layout (capacitance only) in every bench that contains it. The other blocks are transistor-level schematics with junction areas and estimated wire loads, so a row reads "extracted core" where its bench contains the core, "schematic" where it does not, and "model" where the figure comes from the real-number model. Each row gives its worst value over the corners that it is judged at (tt 1.8 V 25 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C), and the rows marked 1.62 V, 85 C are judged at each of those process corners with the supply at 1.62 V and the temperature at 85 C. The datasheet (doc/datasheet.rst) gives the same figures with their operating conditions.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The table below gives each row of the specification, and the project's own rows,
 | Gain error before trim (CAL_BYPASS, code 12) | printed | +22.6 %FS, -22.7 %FS (tt -1.2) | ss_cold, ff_hot | extracted core | printed |
 | Offset, 30 mismatch samples | within +-4 LSB at 3 sigma | -0.62 to +0.51 LSB | tt | schematic | met |
 | Enable to first valid code at mid-scale | at most 45 us | 33.3 us | ss_cold | extracted core | met |
-| Supply current while converting, logic included | at most 0.75 mA | 0.349 mA | tt | extracted core | met |
+| Supply current while converting, logic included (first 64 periods of a conversion at mid-scale) | at most 0.75 mA | 0.346 mA | tt | extracted core | met |
 | Power-down current of VDDA | at most 1 uA | 0.168 uA | ff_hot | extracted core | met |
 | INL over a full input ramp | at most 1 LSB (stretch 0.5) | 0.083 LSB (tt 0.071, ss_cold 0.081) | ff_hot | model | met |
 | DNL over a full input ramp | at most 0.5 LSB | 0.060 LSB | ff_hot | model | met |
@@ -160,27 +160,30 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI runs `make test` from `.ci/run`. For commit a1a9ffd it took 3,068 s of wall time on 8 cores in a fresh clone with an empty HOME, with 306 CPU minutes of tools (printed by `.ci/run`), against a target of 30 minutes, and ended in SIGNOFF PASS for both configurations. A second run, on commit c5c2d5d, which changed only the model's RC extremes and its code-range margin after the crossings, gave the same table of figures and verdicts in 2,702 s with 275 CPU minutes. The 30-minute target is missed. The time of each bench is given below, taken from the start and end of each run's own folder in that run. Each run has one ngspice thread (the model bench runs two decks at once) and the machine ran about eight at once, so these times bound the CPU time of each run. The same machine has given the same benches in about half these times in earlier runs, so the figures are those of a loaded machine.
+CI runs `make test` from `.ci/run`. For commit d6578b7 it took 3,554 s of wall time on 8 cores in a fresh clone with an empty HOME, with 285 CPU minutes of tools (printed by `.ci/run`), and ended in SIGNOFF PASS for both configurations. The budget of this release is 140 CPU minutes and 30 minutes on 8 cores, and both are missed on this machine (signoff/pending, ci_cpu_time). The machine ran slowly that day: the wakecode bench of the previous release took 11.7 CPU minutes at tt alone on it, against at most 6.4 minutes in the run of that release that took 184 CPU minutes, so the same work printed about 1.8 times the CPU time. The previous release printed 306 and 275 CPU minutes in its own two CI runs on a machine of the same speed. What each change saved, measured side by side, is given in the design notes, section 18.
 
-| Bench | Runs | Time of one run | Time of all runs |
+The time of each bench in that CI run is given below. Command benches print the CPU time of each of their decks, which the table adds up. For the plain decks the time runs from the start to the end of each run's own folder, with one ngspice thread a run and at most one run a core, so it bounds the run's CPU time. The machine ran eight runs or more at once, and the command benches run two decks each.
+
+| Bench | Runs | CPU minutes, all runs | Longest run |
 |---|---|---|---|
-| convert (wake-up, search, conversions, sequencer in d_cosim) | 3 corners | 42.6 to 43.0 min | 128.4 min |
-| current (one conversion, sequencer as 237 kit cells) | tt | 21.9 min | 21.9 min |
-| wakecode | 3 corners | 11.9 to 13.0 min | 37.4 min |
-| model (four block decks, the Icarus model, one mid-scale conversion) | 3 corners, and each at 1.62 V, 85 C | 4.1 to 5.9 min | 30.7 min |
-| startup (three starts) | 3 corners | 4.3 to 4.5 min | 13.2 min |
-| powerdown | 3 corners | 4.3 to 4.9 min | 13.7 min |
-| offset | 30 samples | 0.3 to 0.4 min | 10.3 min |
-| bankstep | 30 samples | 0.15 to 0.25 min | 5.6 min |
-| flow (OpenROAD, slow and fast corners) | once | 4.3 min | 4.3 min |
-| trim | 3 corners and 2 temperatures | 1.1 to 1.5 min | 6.3 min |
-| opbias | 3 corners | 1.4 to 1.6 min | 4.4 min |
-| noise | 3 corners | 1.3 to 1.8 min | 4.4 min |
-| stability | 3 corners | 0.7 to 0.8 min | 2.3 min |
-| logic (nine Icarus testbenches) | once | 4 s | 4 s |
-| planted faults (trim, model and logic benches in copies) | | | 394 s of wall time |
-| core configuration (DRC, LVS, extraction, trim, layout fault) | | | about 1 min |
+| convert (trimmed deck, CAL_BYPASS deck) | 3 corners, two decks each | 158.7 | 40.2 min (trimmed deck at tt) |
+| current (64 periods, sequencer as 237 kit cells) | tt | 22.7 | 22.7 min |
+| model (four block decks, two at a time, and the Icarus model) | 3 corners | 20.2 | 6.9 min |
+| model_hot (three block decks and the Icarus model) | 3 corners at 1.62 V, 85 C | 11.2 | 3.5 min |
+| startup (three starts) | 3 corners | 12.3 | 4.5 min |
+| powerdown | 3 corners | 12.1 | 4.5 min |
+| trim | 3 corners and 2 temperatures | 9.4 | 2.3 min |
+| offset | 30 samples | 8.2 | 0.3 min |
+| flow (OpenROAD, slow and fast corners) | once | 6.8 | 6.8 min |
+| noise | 3 corners | 6.1 | 2.5 min |
+| opbias | 3 corners | 5.8 | 2.0 min |
+| bankstep | 30 samples | 2.3 | 0.1 min |
+| stability | 3 corners | 1.9 | 0.8 min |
+| logic (nine Icarus testbenches) | once | 0.1 | 4 s |
+| planted faults (model, trim and logic benches in copies) | | 24.5 | 475 s of wall time |
+| core configuration (DRC, LVS, extraction, trim, layout fault) | | about 4 | about 1.5 min |
 
-From the CPU time, a machine with 2 cores is estimated at about 150 minutes, past CI's limit of 120 minutes, unless it runs faster than this one did. The convert bench sets the wall time, at about 43 minutes a corner here.
+A machine with 2 cores is estimated from this run at 285 / 2, about 143 minutes, plus a few minutes where the longest runs end with no other run beside them, past CI's limit of 120 minutes at this machine's speed. At the speed of the 184-minute run the same work is about 150 CPU minutes, and 2 cores about 80 minutes. The trimmed deck of the convert bench sets the wall time on 8 cores, at 40 CPU minutes a corner here.
 
-Outside CI, `make crossings` runs about 400 CPU minutes (the model bench alone took 36 minutes of wall time on 8 cores at its 38 points) and `make mismatch` about 140.
+Outside CI, `make crossings` runs about 400 CPU minutes and `make mismatch` about 140, both at the speed of the earlier runs.
+
