@@ -144,7 +144,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 | `make flow` | the stock OpenROAD flow of the sequencer into build/flow, printing its slack and violations |
 | `make plots` | renews the datasheet plots from the outputs of a sign-off run (`PLOT_RUN`, by default build/signoff/lumtick); needs matplotlib |
 
-`make run` runs the convert bench at tt, whose two decks run side by side, one ngspice thread each: the trimmed deck (a cold wake-up from power-down with its search and first code, trimmed conversions at 0.2, 1.0 and 1.08 V, EN low for 1 us and a KEEP warm wake-up at 1.1 V) and the CAL_BYPASS deck (a wake-up from power-down with two conversions at 0.6 V, then 0.2 and 1.0 V). It takes about 36 minutes on a lightly loaded machine, the time of the trimmed deck, and prints the figures below, with the codes' ideal values at zero gain error. The records of the two decks (EN, VALID, DONE, the reset, tracking and auto-zero lines, DOUT and TRIM as numbers, the preamplifier output and both integrator outputs) are written to trimmed.dat and untrimmed.dat in build/signoff/lumtick.sim.convert/spec/convert/tt/, with the decks, their ngspice logs and the bench's output (command.log) beside them. The run simulates the integrator core as its extracted layout and the sampler, comparator, bank switches and bias as schematics, so its rows print "on the schematic" and its last line names those schematic blocks.
+`make run` runs the convert bench at tt, whose two decks run side by side, one ngspice thread each: the trimmed deck (a cold wake-up from power-down with its search and first code, trimmed conversions at 0.2, 1.0 and 1.08 V, EN low for 1 us and a KEEP warm wake-up at 1.1 V) and the CAL_BYPASS deck (a wake-up from power-down with two conversions at 0.6 V, then 0.2 and 1.0 V). It takes 36 to 40 minutes, the time of the trimmed deck (CI run of commit d6578b7 and an earlier run of the same decks), and prints the figures below, with the codes' ideal values at zero gain error. The records of the two decks (EN, VALID, DONE, the reset, tracking and auto-zero lines, DOUT and TRIM as numbers, the preamplifier output and both integrator outputs) are written to trimmed.dat and untrimmed.dat in build/signoff/lumtick.sim.convert/spec/convert/tt/, with the decks, their ngspice logs and the bench's output (command.log) beside them. The run simulates the integrator core as its extracted layout and the sampler, comparator, bank switches and bias as schematics, so its rows print "on the schematic" and its last line names those schematic blocks.
 
 | Figure | Conversion | Ideal |
 |---|---|---|
