@@ -1568,7 +1568,7 @@ draw over the cold wake-up and over one conversion at 1.0 V, for the
 datasheet's interface section.
 
 18.4 Current bench
------------------
+------------------
 
 The gate netlist costs about 118 CPU seconds a simulated microsecond, and
 it must run from power-down through the 96-cycle wake phase before the
