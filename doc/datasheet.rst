@@ -839,7 +839,8 @@ OpenSTA on the routed sequencer of the flow bench (50 fF on each output).
      - 38 periods plus the code: 38 (code 0) to 293 (code 255), up to 421
        with CAL_BYPASS
    * - EN high to the first DONE, CAL_BYPASS or KEEP
-     - 104 to 105 periods plus the code (383 at most with CAL_BYPASS)
+     - 104 to 105 periods plus the ramp count (the code, or 383 when a
+       CAL_BYPASS ramp times out); a cold wake-up is given in section 3.2
    * - VALID and DONE after EN falls
      - 0.79 to 2.33 ns, asynchronous
    * - DOUT after RST_N falls
@@ -875,8 +876,8 @@ asynchronously, so CLK may stop with it. The stored code and its valid flag
 are kept. The sequencer takes any low pulse longer than the reset pulse of
 its flip-flops. On transistors, EN was held low for 1 us before the warm
 wake-up of the convert bench, and the start-up bench starts the loops from
-either rail, so a wake-up after any shorter low time settles within the
-wake phase as well.
+either rail and from the power-down state, which bound the states that a
+shorter low time leaves. Shorter low times were not run on transistors.
 
 9.3 Resets
 ----------
@@ -892,9 +893,9 @@ high, so the next wake-up calibrates.
 9.4 Clock
 ---------
 
-The search sets the RC product to 129.5 CLK periods, so the gain after trim
-does not depend on the clock frequency, while the RC that the code range
-must reach does. At the kit's RC extremes the code range has 0.32 % of RC
+The search sets the RC product so that the ramp reaches VMID - VLO in
+129.5 CLK periods, so the gain after trim does not depend on the clock
+frequency, while the RC that the code range must reach does. At the kit's RC extremes the code range has 0.32 % of RC
 to spare for the lowest-RC part and 1.77 % for the highest-RC part (section
 5), so CLK must lie between 31.90 and 32.56 MHz. The wake and conversion
 times scale with the period.
