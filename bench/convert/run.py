@@ -40,13 +40,11 @@ def main(argv):
         for name in decks:
             found = blocks.figures(name, folder, expected=CHARGES if name == "trimmed" else ())
             charges.update(found)
-        records = {name: measure_convert.load(folder / f"{name}.dat") for name in decks}
-        if decks == DECKS:
-            result = measure_convert.figures(records["trimmed"], records["untrimmed"])
-        elif decks == ("untrimmed",):
-            result = measure_convert.untrimmed_figures(records["untrimmed"])
-        else:
-            result = measure_convert.trimmed_figures(records["trimmed"])
+        result = {}
+        if "trimmed" in decks:
+            result.update(measure_convert.trimmed_figures(measure_convert.load(folder / "trimmed.dat")))
+        if "untrimmed" in decks:
+            result.update(measure_convert.untrimmed_figures(measure_convert.load(folder / "untrimmed.dat")))
     except (OSError, blocks.BlockError, measure_convert.RecordError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
