@@ -25,9 +25,13 @@ vrp    vrp_s  0      dc 0.8 ac 0
 vrn    vrn_s  0      dc 0.8 ac 0
 rrp    vrp_s  vrefp  100
 rrn    vrn_s  vrefn  100
-rcm1   vrefp  vcm    100k
-rcm2   vcm    vrefn  100k
-ccm    vcm    0      1p
+
+* VCM divider and its switches, as drawn in lt_top
+xsp    vrefp  enb    vcm_a  vdda   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc1   vcm_a  vcm    0      sky130_fd_pr__res_high_po w=1 l=150
+xrc2   vcm    vcm_b  0      sky130_fd_pr__res_high_po w=1 l=150
+xsn    vcm_b  en     vrefn  0      sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcv1   vcm    0      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 xib    ibias  vdda   bench_ibias
 xbias  ibias  en     enb    ibota  ibcm   ibcmp  vdda   0      lt_bias
@@ -38,10 +42,11 @@ ren    en_s   en     100
 renb   enb_s  enb    100
 
 * ============================================================================
-* Integrator, integrating at the typical code
+* Integrator at the typical code
 * ============================================================================
-* The references sit at VCM, so the operating point is the symmetric one that
-* the ramp passes at mid-scale (the trim bench's set-up).
+* For the ramp run the references sit at VCM, so the operating point is the
+* symmetric one that the ramp passes at mid-scale (the trim bench's set-up).
+* For the reset run they are at the converter's levels and RST is high.
 vrst   rst    0      0
 vt4    trim4  0      {vdd*(floor(code/16) - 2*floor(code/32))}
 vt3    trim3  0      {vdd*(floor(code/8) - 2*floor(code/16))}
@@ -288,6 +293,24 @@ echo "ramp_total = $&onoise_total" >> scalars.txt
 setplot previous
 wrdata ramp.dat onoise_spectrum
 destroy all
+
+* ----------------------------------------------------------------------------
+* Integrator in reset
+* ----------------------------------------------------------------------------
+* The outputs move with this noise from the auto-zero opening until the
+* release freezes them on the banks. The script weights the spectrum with
+* that interval.
+alter @vrp[dc] = 1.05
+alter @vrn[dc] = 0.55
+alter @vrst[dc] = $vsupply
+noise v(op, on) vrp dec 20 1k 100g
+echo "reset_total = $&onoise_total" >> scalars.txt
+setplot previous
+wrdata reset.dat onoise_spectrum
+destroy all
+alter @vrp[dc] = 0.8
+alter @vrn[dc] = 0.8
+alter @vrst[dc] = 0
 
 * ----------------------------------------------------------------------------
 * Poly resistor

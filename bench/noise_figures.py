@@ -14,9 +14,16 @@ BOLTZMANN = 1.380649e-23
 NOISE_GRID = (1e3, 100e9, 20)
 RAMP_GRID = (100.0, 1e9, 200)
 
-# Ramp to the mid-scale crossing, 128 clock periods
-RAMP_TIME = 128 * 31.25e-9
+# Clock of 32 MHz and the ramp to the mid-scale crossing
+CLOCK_PERIOD = 31.25e-9
+RAMP_TIME = 128 * CLOCK_PERIOD
 RAMP_FLAT_ABOVE = 1e6
+
+# The auto-zero opens two periods before a conversion ramp is released. A
+# calibration ramp from trial code 8 up, which holds the deck's code 12, is
+# released on the falling edge half a period later, so that longer interval
+# is taken.
+RESET_INTERVAL = 2.5 * CLOCK_PERIOD
 
 # Held input sampled at 190 ns of the coupling transient
 SAMPLE_TIME = 190e-9
@@ -40,6 +47,7 @@ SPECTRA = {
     "autozero_cr": ("autozero_cr.dat", ("onoise_spectrum",), NOISE_GRID),
     "preamp": ("preamp.dat", ("onoise_spectrum", "inoise_spectrum"), NOISE_GRID),
     "ramp": ("ramp.dat", ("onoise_spectrum",), RAMP_GRID),
+    "reset": ("reset.dat", ("onoise_spectrum",), NOISE_GRID),
 }
 
 SCALARS = (
@@ -146,6 +154,23 @@ def ramp_weight(frequency, ramp_time=RAMP_TIME):
     return np.where(frequency < RAMP_FLAT_ABOVE, weight, 2.0)
 
 
+def interval_weight(frequency, interval):
+    """Change of a stationary noise over interval, 4 sin^2(pi f interval),
+    averaged over the cell that each point holds in the log-axis trapezoids.
+    The mean tends to 2 where a cell spans many ripples."""
+    if not interval > 0:
+        raise NoiseError(f"interval {interval:.4g} s is not positive")
+    edges = np.sqrt(frequency[1:] * frequency[:-1])
+    low = np.concatenate((frequency[:1], edges))
+    high = np.concatenate((edges, frequency[-1:]))
+    phase = 2 * np.pi * interval
+    width = phase * (high - low)
+    exact = 4 * np.sin(np.pi * frequency * interval) ** 2
+    wide = width > 1e-3
+    mean = 2 - 2 * (np.sin(phase * high) - np.sin(phase * low)) / np.where(wide, width, 1.0)
+    return np.where(wide, mean, exact)
+
+
 def couplings(values):
     """Preamplifier input per held input (swap) and per ramp difference."""
     if abs(values["sample_time"] - SAMPLE_TIME) > 1e-12:
@@ -217,8 +242,18 @@ def figures(folder):
     ramp_power = ramp_spectrum["onoise_spectrum"] ** 2 * ramp_weight(ramp_spectrum["frequency"])
     ramp_v = math.sqrt(integrate(ramp_spectrum["frequency"], ramp_power)) * input_per_ramp
 
+    # Integrator in reset, its change from the auto-zero opening to the
+    # release, which the ramp carries to the crossing
+    reset = spectra["reset"]
+    reset_power = reset["onoise_spectrum"] ** 2
+    reset_out_v = math.sqrt(integrate(reset["frequency"], reset_power))
+    reset_change_v = math.sqrt(integrate(reset["frequency"], reset_power
+                                         * interval_weight(reset["frequency"], RESET_INTERVAL)))
+    reset_v = reset_change_v * input_per_ramp
+
     terms_uv = {"hold_uv": 1e6 * hold_v, "autozero_uv": 1e6 * autozero_v,
-                "preamp_uv": 1e6 * preamp_v, "ramp_uv": 1e6 * ramp_v}
+                "preamp_uv": 1e6 * preamp_v, "ramp_uv": 1e6 * ramp_v,
+                "reset_uv": 1e6 * reset_v}
     total_uv = math.sqrt(sum(value ** 2 for value in terms_uv.values()))
 
     # Poly resistor against 4kTR
@@ -238,6 +273,7 @@ def figures(folder):
         "inputs_charge_uv": 1e6 * charge_v,
         "inputs_voltage_uv": 1e6 * voltage_v,
         "preamp_gain": ramp_gain / ramp,
+        "reset_output_uv": 1e6 * reset_out_v,
         "resistance_kohm": values["resistance"] / 1000,
         "rt_density_nv": 1e9 * values["rt_density"],
         "resistor_noise_ratio": values["rt_density"] / thermal,

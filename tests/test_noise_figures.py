@@ -5,34 +5,21 @@ import importlib.util
 import math
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+from noise_spectra import grid, lorentzian, write_spectrum  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("noise_figures", ROOT / "bench" / "noise_figures.py")
 noise = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(noise)
 
 KELVIN = 298.15
-
-
-def grid(first, last, per_decade):
-    points = round(per_decade * math.log10(last / first)) + 1
-    return first * 10.0 ** (np.arange(points) / per_decade)
-
-
-def lorentzian(frequency, rms, corner):
-    """Density whose area is rms^2, for a single pole at corner."""
-    return np.sqrt(rms ** 2 * 2 / (math.pi * corner) / (1 + (frequency / corner) ** 2))
-
-
-def write_spectrum(path, frequency, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(["frequency", *columns]) + "\n")
-        for index, value in enumerate(frequency):
-            handle.write(" ".join(f"{number:.10e}" for number in [value, *(c[index] for c in columns.values())]))
-            handle.write("\n")
 
 
 def run_ngspice(folder, deck):
@@ -204,9 +191,60 @@ def test_ramp_weight_nulls_and_peaks():
 
 
 # ----------------------------------------------------------------------------
+# Reset interval weight
+# ----------------------------------------------------------------------------
+def change_variance(rms, corner, interval=noise.RESET_INTERVAL):
+    frequency = grid(*noise.NOISE_GRID)
+    power = lorentzian(frequency, rms, corner) ** 2
+    return noise.integrate(frequency, power * noise.interval_weight(frequency, interval))
+
+
+@pytest.mark.parametrize("corner", [1e6, 2e6, 7e6, 2e7])
+def test_one_pole_change_over_the_interval(corner):
+    # A single pole has autocorrelation exp(-2 pi fc tau)
+    rms = 145e-6
+    expected = 2 * rms ** 2 * (1 - math.exp(-2 * math.pi * corner * noise.RESET_INTERVAL))
+    assert change_variance(rms, corner) == pytest.approx(expected, rel=0.005)
+
+
+def test_interval_much_longer_than_the_pole():
+    assert change_variance(145e-6, 10 / noise.RESET_INTERVAL) == pytest.approx(2 * 145e-6 ** 2, rel=0.005)
+
+
+def test_interval_much_shorter_than_the_pole():
+    corner = 1e-3 / noise.RESET_INTERVAL
+    variance = change_variance(145e-6, corner)
+    assert variance < 0.01 * 2 * 145e-6 ** 2
+    assert variance == pytest.approx(2 * 145e-6 ** 2 * 2 * math.pi * corner * noise.RESET_INTERVAL, rel=0.02)
+
+
+def test_interval_weight_nulls_and_peaks():
+    frequency = grid(*noise.NOISE_GRID)
+    low = frequency < 0.1 / noise.RESET_INTERVAL
+    exact = 4 * np.sin(np.pi * frequency[low] * noise.RESET_INTERVAL) ** 2
+    assert noise.interval_weight(frequency, noise.RESET_INTERVAL)[low] == pytest.approx(exact, rel=0.01)
+    assert noise.interval_weight(frequency, noise.RESET_INTERVAL)[-1] == pytest.approx(2, rel=0.01)
+    tight = np.array([0.5, 0.500001, 0.999999, 1.0]) / noise.RESET_INTERVAL
+    weight = noise.interval_weight(tight, noise.RESET_INTERVAL)
+    assert weight[0] == pytest.approx(4, rel=1e-6)
+    assert weight[-1] == pytest.approx(0, abs=1e-6)
+
+
+def test_interval_is_taken_from_the_sequencer():
+    assert noise.RESET_INTERVAL == pytest.approx(78.125e-9)
+    assert change_variance(145e-6, 2e6, 2 * noise.CLOCK_PERIOD) < change_variance(145e-6, 2e6)
+
+
+def test_interval_that_is_not_positive_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.interval_weight(grid(*noise.NOISE_GRID), 0.0)
+
+
+# ----------------------------------------------------------------------------
 # A whole run folder
 # ----------------------------------------------------------------------------
-TERMS = {"hold": 60e-6, "charge": 200e-6, "preamp_out": 3.2e-3, "ramp": 150e-6}
+TERMS = {"hold": 60e-6, "charge": 200e-6, "preamp_out": 3.2e-3, "ramp": 150e-6, "reset_out": 145e-6}
+RESET_CORNER = 3e6
 PREAMP_GAIN = 16.0
 WEIGHTS = (0.306, 0.578)
 SWAP, RAMP = 0.485, 0.490
@@ -224,7 +262,10 @@ def build_folder(folder):
     # A single pole has 2/(pi fc) of its power below fc, and the ramp weight
     # averages 2 there, so this density integrates to sqrt(2) x its rms.
 
+    reset = lorentzian(frequency, TERMS["reset_out"], RESET_CORNER)
+
     spectra = {"hold": (frequency, {"onoise_spectrum": hold}),
+               "reset": (frequency, {"onoise_spectrum": reset}),
                "preamp": (frequency, {"onoise_spectrum": preamp_out, "inoise_spectrum": preamp_out / PREAMP_GAIN}),
                "ramp": (ramp_frequency, {"onoise_spectrum": ramp_density})}
     for name in ("x", "c", "r", "xc", "xr", "cr"):
@@ -259,6 +300,8 @@ def test_folder_known_answers(tmp_path):
         "autozero_uv": 1e6 * TERMS["charge"] / WEIGHTS[1] * input_per_ramp,
         "preamp_uv": 1e6 * TERMS["preamp_out"] / PREAMP_GAIN * input_per_ramp,
         "ramp_uv": 1e6 * ramp_area * input_per_ramp,
+        "reset_uv": 1e6 * TERMS["reset_out"] * input_per_ramp
+        * math.sqrt(2 * (1 - math.exp(-2 * math.pi * RESET_CORNER * 2.5 * 31.25e-9))),
     }
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=0.01), name
@@ -273,6 +316,7 @@ def test_folder_known_answers(tmp_path):
     assert result["inputs_charge_uv"] == pytest.approx(200.0, rel=0.01)
     assert result["inputs_voltage_uv"] > 1.2 * result["inputs_charge_uv"]
     assert result["resistor_noise_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert result["reset_output_uv"] == pytest.approx(145.0, rel=0.01)
 
 
 def test_main_prints_figures(tmp_path, capsys):
@@ -295,6 +339,27 @@ def test_missing_spectrum_fails(tmp_path):
     build_folder(tmp_path)
     (tmp_path / "autozero_cr.dat").unlink()
     with pytest.raises(noise.NoiseError, match="autozero_cr.dat: missing"):
+        noise.figures(str(tmp_path))
+
+
+def test_missing_reset_spectrum_fails(tmp_path):
+    build_folder(tmp_path)
+    (tmp_path / "reset.dat").unlink()
+    with pytest.raises(noise.NoiseError, match="reset.dat: missing"):
+        noise.figures(str(tmp_path))
+
+
+def test_garbled_reset_spectrum_fails(tmp_path):
+    build_folder(tmp_path)
+    (tmp_path / "reset.dat").write_text((CASES / "noise_reset_garbled.dat").read_text())
+    with pytest.raises(noise.NoiseError, match="reset.dat"):
+        noise.figures(str(tmp_path))
+
+
+def test_reset_spectrum_of_another_run_fails(tmp_path):
+    build_folder(tmp_path)
+    (tmp_path / "reset.dat").write_text((tmp_path / "hold.dat").read_text())
+    with pytest.raises(noise.NoiseError, match="reset"):
         noise.figures(str(tmp_path))
 
 
