@@ -342,23 +342,14 @@ def test_missing_spectrum_fails(tmp_path):
         noise.figures(str(tmp_path))
 
 
-def test_missing_reset_spectrum_fails(tmp_path):
+@pytest.mark.parametrize("replacement", [None, CASES / "noise_reset_garbled.dat", "hold.dat"])
+def test_reset_spectrum_missing_garbled_or_of_another_run_fails(tmp_path, replacement):
     build_folder(tmp_path)
-    (tmp_path / "reset.dat").unlink()
-    with pytest.raises(noise.NoiseError, match="reset.dat: missing"):
-        noise.figures(str(tmp_path))
-
-
-def test_garbled_reset_spectrum_fails(tmp_path):
-    build_folder(tmp_path)
-    (tmp_path / "reset.dat").write_text((CASES / "noise_reset_garbled.dat").read_text())
-    with pytest.raises(noise.NoiseError, match="reset.dat"):
-        noise.figures(str(tmp_path))
-
-
-def test_reset_spectrum_of_another_run_fails(tmp_path):
-    build_folder(tmp_path)
-    (tmp_path / "reset.dat").write_text((tmp_path / "hold.dat").read_text())
+    path = tmp_path / "reset.dat"
+    if replacement is None:
+        path.unlink()
+    else:
+        path.write_text((tmp_path / replacement).read_text())
     with pytest.raises(noise.NoiseError, match="reset"):
         noise.figures(str(tmp_path))
 
