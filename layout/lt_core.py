@@ -69,18 +69,23 @@ MOS = {
     "xpcu3": ( 0.42, 2.0,  1),
 }
 
-# Poly resistors (w = 1 um): drawn length of one straight strip and the
-# number of strips that make one schematic segment. An input segment in two
-# strips has one head more than the schematic's, 380 Ohm with the model's
-# length correction, so each of its strips is 0.6 um shorter than half the
-# segment.
+# Poly resistors: drawn length of one straight strip and the number of
+# strips that make one schematic segment. The input strips take their width
+# from the schematic and their length from input_strip() below. The others
+# are 1 um wide.
 RESISTOR_W   = 1.0
-INPUT_STRIP  = 154.6        # xrn*, xrp*, 310.4 um in two strips
-INPUT_SPLIT  = 2
+INPUT_SPLIT  = 4            # xrn*, xrp*
 SENSE_STRIP  = 192.5        # xrsp*, xrsn*, 770 um in four strips
 SENSE_SPLIT  = 4
 RZ_STRIP     = 18.0
 RESET_STRIP  = 12.0
+
+# res_high_po model at tt, sizes in um
+POLY_RSH     = 325.0        # body, Ohm per square of w + POLY_DW
+POLY_DW      = -0.001
+POLY_DL      = 0.247
+POLY_HEAD    = 345.83       # one head per device, Ohm um over w + POLY_DW + POLY_HEAD_DW
+POLY_HEAD_DW = 0.1558
 
 # Bank unit, capm side in um. The other MIM capacitors take their size
 # from the schematic.
@@ -187,7 +192,9 @@ TRACK_SPACE = 0.30
 SUPPLY_TRACK = 1.5      # vss and vdda
 RISER      = 0.40       # met3 riser
 HEAD       = 2.08       # resistor head beyond the polyres marker
-STRIP_PITCH = 2.0
+STRIP_GAP  = 1.0        # poly between the strips of a block
+SLOT       = 0.19       # head licon, 0.19 x 2.0 um
+SLOT_PITCH = 0.71       # head licons across a wide strip
 
 UNIT_PITCH_X = 12.0
 UNIT_PITCH_Y = 13.2
@@ -460,18 +467,34 @@ def mos_row(c, devices):
 # Resistors
 # =============================================================================
 
-def resistor_strip(c, x, y, length):
+def resistor_strip(c, x, y, length, width=RESISTOR_W):
     """Straight res_high_po strip, polyres from y to y + length, heads on met1"""
-    half = RESISTOR_W / 2
+    half = width / 2
     c.box("poly", x - half, y - HEAD, x + half, y + length + HEAD)
     c.box("polyres", x - half, y, x + half, y + length)
+    slots = int((width - 2 * 0.08 - SLOT) / SLOT_PITCH + 1e-9) + 1
+    edge = (slots - 1) * SLOT_PITCH / 2
     for low in (y - 2.0, y + length):
-        c.box("licon", x - 0.095, low, x + 0.095, low + 2.0)
-        c.box("li", x - 0.175, low - 0.08, x + 0.175, low + 2.08)
-        for k in range(5):
-            c.square("mcon", x, low + 0.2 + k * 0.4, 0.17)
-        c.box("met1", x - 0.25, low - 0.08, x + 0.25, low + 2.08)
+        for k in range(slots):
+            sx = x - edge + k * SLOT_PITCH
+            c.box("licon", sx - SLOT / 2, low, sx + SLOT / 2, low + 2.0)
+            for j in range(5):
+                c.square("mcon", sx, low + 0.2 + j * 0.4, 0.17)
+        c.box("li", x - edge - 0.175, low - 0.08, x + edge + 0.175, low + 2.08)
+        c.box("met1", x - edge - 0.25, low - 0.08, x + edge + 0.25, low + 2.08)
     return (y - 1.0, y + length + 1.0)
+
+
+def input_strip(device):
+    """Strip length of one input segment in INPUT_SPLIT strips. Each drawn
+    strip brings its own head and the model's length correction, so the
+    strips are shortened until their sum matches the schematic segment at
+    the kit's nominal sheet resistance."""
+    weff = device.params["w"] + POLY_DW
+    head = POLY_HEAD / (weff + POLY_HEAD_DW)
+    segment = head + POLY_RSH * (device.params["l"] + POLY_DL) / weff
+    body = (segment - INPUT_SPLIT * head) * weff / POLY_RSH
+    return round((body / INPUT_SPLIT - POLY_DL) * 200) / 200
 
 
 def resistor_implants(c, x1, x2, y1, y2):
@@ -481,20 +504,21 @@ def resistor_implants(c, x1, x2, y1, y2):
     c.box("rpm", x1 - 0.62, y1 - 0.62, x2 + 0.62, y2 + 0.62)
 
 
-def resistor_block(c, x0, y0, length, order, chains):
+def resistor_block(c, x0, y0, length, width, order, chains):
     """Interleaved strips. chains: {key: (nodes, jumper metal)}, strip k of a
     chain runs from nodes[k] to nodes[k + 1]. Returns the end heads."""
     ends = []
     heads = {key: [] for key in chains}
+    pitch = width + STRIP_GAP
     for k, key in enumerate(order):
-        x = x0 + k * STRIP_PITCH
-        bottom, top = resistor_strip(c, x, y0, length)
+        x = x0 + k * pitch
+        bottom, top = resistor_strip(c, x, y0, length, width)
         if key == "dummy":
             c.box("met1", x - 0.25, bottom, x + 0.25, top)
             ends.append((x, bottom, "vss"))
             continue
         heads[key].append(x)
-    resistor_implants(c, x0 - RESISTOR_W / 2, x0 + (len(order) - 1) * STRIP_PITCH + RESISTOR_W / 2,
+    resistor_implants(c, x0 - width / 2, x0 + (len(order) - 1) * pitch + width / 2,
                       y0 - HEAD, y0 + length + HEAD)
 
     for key, (nodes, metal) in chains.items():
@@ -737,12 +761,13 @@ def build():
     base = channel_top + 6.0 + HEAD
     input_x = array_right + 4.0
     segments = 4 * INPUT_SPLIT
-    ends = resistor_block(c, input_x, base, INPUT_STRIP, INPUT_ORDER, {
+    input_w = devices["xrn1"].params["w"]
+    ends = resistor_block(c, input_x, base, input_strip(devices["xrn1"]), input_w, INPUT_ORDER, {
         "n": (["an"] + [None] * (segments - 1) + ["vgp"], "met1"),
         "p": (["ap"] + [None] * (segments - 1) + ["vgn"], "met2")})
-    sense_x = input_x + len(INPUT_ORDER) * STRIP_PITCH + 4.0
+    sense_x = input_x + len(INPUT_ORDER) * (input_w + STRIP_GAP) + 4.0
     segments = 4 * SENSE_SPLIT
-    ends += resistor_block(c, sense_x, base, SENSE_STRIP, SENSE_ORDER, {
+    ends += resistor_block(c, sense_x, base, SENSE_STRIP, RESISTOR_W, SENSE_ORDER, {
         "p": (["op"] + [None] * (segments - 1) + ["scm"], "met1"),
         "n": (["on"] + [None] * (segments - 1) + ["scm"], "met2")})
     for x, y, net in ends:
@@ -753,7 +778,7 @@ def build():
             down.append((x, y, net))
 
     # compensation, sense, buffer and reset passives, right of the resistors
-    x = sense_x + len(SENSE_ORDER) * STRIP_PITCH + 4.0
+    x = sense_x + len(SENSE_ORDER) * (RESISTOR_W + STRIP_GAP) + 4.0
     for name in ("xrz1", "xrz2"):
         high, low = devices[name].nets[:2]
         y = base
