@@ -168,13 +168,13 @@ ck2out k2out  0      10f
 * ============================================================================
 * One input-resistor segment with a grounded end shows its thermal noise at
 * the open end. A copy with 0.1 V across gives its resistance.
-xrt    rt     rtz    0      sky130_fd_pr__res_high_po w=1 l=310.4
+xrt    rt     rtz    0      sky130_fd_pr__res_high_po w=2 l=625.86
 crt    rt     0      10f
 vrt    rtd    0      0.1
 vrz    rtz    0      dc 0 ac 0
-xrd    rtd    0      0      sky130_fd_pr__res_high_po w=1 l=310.4
+xrd    rtd    0      0      sky130_fd_pr__res_high_po w=2 l=625.86
 vrdm   rtd    rtm    0
-xrm    rtm    0      0      sky130_fd_pr__res_high_po w=1 l=310.4
+xrm    rtm    0      0      sky130_fd_pr__res_high_po w=2 l=625.86
 btk    tk     0      v = temper + 273.15
 rtk    tk     0      1k
 

@@ -194,7 +194,7 @@ RISER      = 0.40       # met3 riser
 HEAD       = 2.08       # resistor head beyond the polyres marker
 STRIP_GAP  = 1.0        # poly between the strips of a block
 SLOT       = 0.19       # head licon, 0.19 x 2.0 um
-SLOT_PITCH = 0.71       # head licons across a wide strip
+SLOT_PITCH = 0.71       # head licons across a wide strip, 0.52 apart as Magic draws them
 
 UNIT_PITCH_X = 12.0
 UNIT_PITCH_Y = 13.2
@@ -761,10 +761,16 @@ def build():
     base = channel_top + 6.0 + HEAD
     input_x = array_right + 4.0
     segments = 4 * INPUT_SPLIT
-    input_w = devices["xrn1"].params["w"]
-    ends = resistor_block(c, input_x, base, input_strip(devices["xrn1"]), input_w, INPUT_ORDER, {
-        "n": (["an"] + [None] * (segments - 1) + ["vgp"], "met1"),
-        "p": (["ap"] + [None] * (segments - 1) + ["vgn"], "met2")})
+    segment = devices["xrn1"]
+    for name in ("xrn2", "xrn3", "xrn4", "xrp1", "xrp2", "xrp3", "xrp4"):
+        assert devices[name].params == segment.params, name + ": input segments differ"
+    input_w = segment.params["w"]
+    # The chains start at the virtual grounds, on the block's left edge, so
+    # that the vgp and vgn tracks stop short of the outputs' tracks. Every um
+    # that they run beside op and on adds feedback capacitance.
+    ends = resistor_block(c, input_x, base, input_strip(segment), input_w, INPUT_ORDER, {
+        "n": (["vgp"] + [None] * (segments - 1) + ["an"], "met1"),
+        "p": (["vgn"] + [None] * (segments - 1) + ["ap"], "met2")})
     sense_x = input_x + len(INPUT_ORDER) * (input_w + STRIP_GAP) + 4.0
     segments = 4 * SENSE_SPLIT
     ends += resistor_block(c, sense_x, base, SENSE_STRIP, RESISTOR_W, SENSE_ORDER, {

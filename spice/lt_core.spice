@@ -123,14 +123,14 @@ xpcu3    bx     en     vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=2    a
 * 408 kOhm per side, 2 um wide so that the poly CD of the MOS corners moves
 * R by half as much as at 1 um. The code range then reaches the 4.0 us target
 * with equal room at the lowest-RC and the highest-RC parts.
-xrn1     an     rn1    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ 102 kOhm, a quarter of the input resistor
-xrn2     rn1    rn2    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ as xrn1
-xrn3     rn2    rn3    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ as xrn1
-xrn4     rn3    vgp    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ as xrn1
-xrp1     ap     rp1    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ matches xrn1
-xrp2     rp1    rp2    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ as xrp1
-xrp3     rp2    rp3    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ as xrp1
-xrp4     rp3    vgn    vss    sky130_fd_pr__res_high_po   w=2 l=625.65  $ as xrp1
+xrn1     an     rn1    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ 102 kOhm, a quarter of the input resistor
+xrn2     rn1    rn2    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ as xrn1
+xrn3     rn2    rn3    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ as xrn1
+xrn4     rn3    vgp    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ as xrn1
+xrp1     ap     rp1    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ matches xrn1
+xrp2     rp1    rp2    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ as xrp1
+xrp3     rp2    rp3    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ as xrp1
+xrp4     rp3    vgn    vss    sky130_fd_pr__res_high_po   w=2 l=625.86  $ as xrp1
 
 * 4.2 kOhm, 6 kOhm with the reset switch outside the core
 xrrp     qp     op     vss    sky130_fd_pr__res_high_po   w=1 l=12   $ 4.2 kOhm, reset settles to 0.1 % in 1 us at code 31
