@@ -111,9 +111,30 @@ def test_window_bounds_stop_at_the_kit_extremes():
     assert (first, last) == pytest.approx((0.99, 47.3 / 46.3))
 
 
-@pytest.mark.parametrize("scale, first, last", [(1.4, 47.3 / 48.3, 1.0), (0.7, 1.0, 47.3 / 46.3)])
-def test_window_bounds_past_an_extreme_keep_one_side(scale, first, last):
-    assert model_run.window_bounds(bank_values(scale), 12) == pytest.approx((first, last))
+@pytest.mark.parametrize("rc12, first, last", [(model_run.RC12_HIGHEST, 47.3 / 48.3, 1.0),
+                                               (model_run.RC12_LOWEST, 1.0, 47.3 / 46.3)])
+def test_window_bounds_at_an_extreme_keep_one_side(rc12, first, last):
+    assert model_run.window_bounds(bank_values(rc12 / 4.0e-6), 12) == pytest.approx((first, last))
+
+
+# RC extremes
+@pytest.mark.parametrize("rc12, side", [(5.4e-6, "above"), (2.8e-6, "below"), (5.33e-6, "above"),
+                                        (2.83e-6, "below")])
+def test_rc_past_an_extreme_fails(rc12, side):
+    with pytest.raises(model_run.ModelRunError, match=side):
+        model_run.check_rc_extremes(rc12)
+
+
+@pytest.mark.parametrize("rc12", [4.0e-6, 5.3263084e-6, 2.8320796e-6])
+def test_rc_inside_the_extremes_passes(rc12):
+    model_run.check_rc_extremes(rc12)
+
+
+def test_corner_past_an_extreme_fails_the_run(tmp_path):
+    changes = {name: value for name, value in bank_values(1.4).items()}
+    with pytest.raises(model_run.ModelRunError, match="above the kit's highest"):
+        model_run.run(edited(tmp_path, changes), tmp_path / "work")
+    assert not (tmp_path / "work" / "ramp.txt").exists()
 
 
 # Integrator against closed forms

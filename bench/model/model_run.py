@@ -8,7 +8,7 @@ parameter file and returns the model's figures.
 The landing window scales every RC by a common factor, so that the search
 lands one code either side of its own code, and takes the extremes of the
 gain error after trim over that sweep. The sweep stops at the kit's RC
-extremes.
+extremes, and a corner whose RC at code 12 lies outside them fails the run.
 """
 
 import math
@@ -40,14 +40,19 @@ RAMP_STEPS_PER_CODE = 16
 
 WINDOW_POINTS = 81
 
-# RC at code 12 of the kit's highest- and lowest-RC parts, from the model
-# bench's block runs on the extracted core at every corner of
-# bench/crossings.toml and at 1.62 V and 85 C from each (`signoff sim
-# bench/crossings.toml model --samples 0`): ff, high res and cap, 1.62 V,
-# 85 C, and ss, low res and cap, 1.62 V, -40 C. The MOS corner moves the
-# ramp's RC by about 2 % through the reference switches.
+# RC at code 12 of the kit's highest- and lowest-RC parts, design values
+# typed in from rc_12 of the model bench's block runs on the extracted core
+# at every corner of bench/crossings.toml and at 1.62 V and 85 C from each
+# (`signoff sim bench/crossings.toml model --samples 0`, commit c5c2d5d,
+# design notes, section 17.2): ff, high res and cap, 1.62 V, 85 C, and ss,
+# low res and cap, 1.62 V, -40 C. The MOS corner moves the ramp's RC by
+# about 2 % through the reference switches.
+# A corner outside them fails the run, because its landing window would be
+# cut short at the extreme unseen. The tolerance is half a unit in the last
+# of the 7 printed digits, so a rerun of an extreme part itself passes.
 RC12_HIGHEST = 5.326308e-6
 RC12_LOWEST = 2.832080e-6
+RC12_TOLERANCE = 5e-7
 
 # Offset row's 3-sigma figure in the key parameters table: offset bench, 30
 # mismatch samples at tt, CI run of commit 9f88028 with the extracted core.
@@ -301,11 +306,19 @@ def bypass_figures(image, work):
     return {"midscale_code": middle[1], "midscale_code_real": middle[2]}
 
 
+def check_rc_extremes(rc12, highest=RC12_HIGHEST, lowest=RC12_LOWEST):
+    if rc12 > highest * (1.0 + RC12_TOLERANCE):
+        raise ModelRunError(f"RC at code 12 is {rc12:.7g} s, above the kit's highest "
+                            f"(RC12_HIGHEST, {highest:.7g} s), so the extremes need measuring again")
+    if rc12 < lowest * (1.0 - RC12_TOLERANCE):
+        raise ModelRunError(f"RC at code 12 is {rc12:.7g} s, below the kit's lowest "
+                            f"(RC12_LOWEST, {lowest:.7g} s), so the extremes need measuring again")
+
+
 def window_bounds(values, code, highest=RC12_HIGHEST, lowest=RC12_LOWEST):
     """RC scales that move the landing one code each way from code, kept
-    inside the kit's RC extremes at code 12. A part at or past an extreme
-    (a supply or temperature between the corners can move RC a little
-    further) keeps only the side that leads back inside."""
+    inside the kit's RC extremes at code 12. A part at an extreme keeps
+    only the side that leads back inside."""
     rc = [values[name] for name in RC_NAMES]
     faster = rc[code] / rc[code + 1] if code < CODES - 1 else rc[code - 1] / rc[code]
     slower = rc[code] / rc[code - 1] if code > 0 else rc[code + 1] / rc[code]
@@ -355,6 +368,7 @@ def margin_figures(image, work):
 def run(parameters, work):
     """Compiles and runs the model at one corner and returns its figures."""
     values, image = prepare(parameters, work)
+    check_rc_extremes(values["rc_12"])
     work = image.parent
     result = {"corner": values["corner"]}
     result.update(ramp_figures(image, work))
