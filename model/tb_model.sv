@@ -134,13 +134,17 @@ module tb_model;
         $fclose(ramp_record);
     endtask
 
-    // CAL_BYPASS wake-up, nominal code, one conversion at mid-scale
+    // CAL_BYPASS wake-up at the nominal code, a conversion at mid-scale,
+    // then the two gain points in the order of the transistor deck
     task automatic run_bypass();
         cal_bypass = 1'b1;
         convert(VMID, code_mid, real_mid);
+        convert(LOW_POINT, code_low, real_low);
+        convert(HIGH_POINT, code_high, real_high);
         $fdisplay(results, "trim %0d", trim);
         $fdisplay(results, "point %.6f %0d %.9f", VMID, code_mid, real_mid);
         lines += 2;
+        write_points();
     endtask
 
     // Cold wake-ups with every RC scaled by a common factor, each followed

@@ -5,12 +5,18 @@ import math
 import pathlib
 import sys
 
+import importlib.util
+
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "model"))
 import blocks  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model" / "run.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
 
 PERIOD = 31.25e-9
 
@@ -175,25 +181,41 @@ def test_delay_shifts_refuse_a_wild_scale(anchor):
         blocks.delay_shifts(LAGS, 10.0e-9, anchor)
 
 
-# Mid-scale record
-def write_record(path, code=126, crossing=126.8, dones=1):
-    time = np.arange(0, 8e-6, 0.5e-9)
+# CAL_BYPASS record
+CONVERSIONS = ((0.6, 126, 126.8), (0.2, 25, 26.1), (1.0, 228, 229.1))
+
+
+def write_record(path, conversions=CONVERSIONS, timed_out=None):
+    """Conversions of (volts, code, real-valued code), each released 1.1 us
+    after the DONE pulse before it and ending with DONE two periods after
+    its crossing. The conversion numbered timed_out never crosses, and
+    only a kick lifts its output above zero early in the ramp."""
+    step = 0.5e-9
+    releases, dones = [], []
     release = 3.66e-6
-    done = release + 128 * PERIOD
-    columns = {
-        "time": time,
-        "v(en)": np.where(time > 0.5e-6, 1.8, 0.0),
-        "v(done)": np.zeros_like(time),
-        "v(rst_int)": np.where(time < release, 1.8, 0.0),
-        "v(trk)": np.zeros_like(time),
-        "v(az)": np.zeros_like(time),
-        "v(swp)": np.zeros_like(time),
-        "code": np.where(time > done, float(code), 0.0),
-        "preamp": (time - release - crossing * PERIOD) * 1e7,
-        "ramp": np.zeros_like(time),
-    }
-    for pulse in range(dones):
-        columns["v(done)"][(time > done + pulse * 0.2e-6) & (time < done + pulse * 0.2e-6 + PERIOD)] = 1.8
+    for _, code, _ in conversions:
+        releases.append(release)
+        dones.append(release + (code + 2) * PERIOD)
+        release = dones[-1] + 1.1e-6
+    time = np.arange(0, dones[-1] + 20e-9, step)
+    columns = {name: np.zeros_like(time) for name in blocks.RECORD_COLUMNS}
+    columns["time"] = time
+    columns["v(en)"] = np.where(time > 0.5e-6, 1.8, 0.0)
+    columns["v(rst_int)"][:] = 1.8
+    columns["preamp"][:] = -0.1
+    previous = 0.0
+    for number, ((volts, code, crossing), release, done) in enumerate(zip(conversions, releases, dones)):
+        ramp = (time >= release) & (time < done)
+        columns["v(rst_int)"][ramp] = 0.0
+        columns["v(trk)"][(time > previous) & (time < release - 3 * PERIOD)] = 1.8
+        columns["v(done)"][(time > done) & (time < done + PERIOD)] = 1.8
+        columns["v(vin_s)"][time > previous] = volts
+        columns["code"][time > done] = float(code)
+        if number != timed_out:
+            columns["preamp"][ramp] = (time[ramp] - release - crossing * PERIOD) * 1e7
+        else:
+            columns["preamp"][(time > release + 2e-9) & (time < release + 4e-9)] = 0.05
+        previous = done
     table = np.column_stack([columns[name] for name in blocks.RECORD_COLUMNS])
     header = " ".join(blocks.RECORD_COLUMNS)
     np.savetxt(path, table, header=header, comments="")
@@ -202,14 +224,88 @@ def write_record(path, code=126, crossing=126.8, dones=1):
 def test_midscale_known_answer(tmp_path):
     write_record(tmp_path / "midscale.dat")
     result = blocks.midscale(tmp_path)
-    assert result["code"] == 126
+    assert (result["code"], result["low_code"], result["high_code"]) == (126, 25, 228)
     assert result["code_real"] == pytest.approx(126.8, abs=0.01)
+    assert result["low_code_real"] == pytest.approx(26.1, abs=0.01)
+    assert result["high_code_real"] == pytest.approx(229.1, abs=0.01)
+    # 203.0 codes between the gain points against the ideal 204.8
+    assert result["gain_pct"] == pytest.approx(100 * (203.0 / 204.8 - 1), abs=0.01)
 
 
-def test_midscale_two_conversions_refused(tmp_path):
-    write_record(tmp_path / "midscale.dat", dones=2)
-    with pytest.raises(blocks.BlockError):
+def test_midscale_gain_follows_its_points(tmp_path):
+    # Wider apart than ideal, so the error turns positive
+    write_record(tmp_path / "midscale.dat", ((0.6, 126, 126.8), (0.2, 25, 25.1), (1.0, 231, 231.5)))
+    assert blocks.midscale(tmp_path)["gain_pct"] == pytest.approx(100 * (206.4 / 204.8 - 1), abs=0.01)
+
+
+@pytest.mark.parametrize("conversions", [
+    ((0.2, 25, 26.1), (0.6, 126, 126.8), (1.0, 228, 229.1)),
+    ((0.6, 126, 126.8), (1.0, 228, 229.1), (0.2, 25, 26.1)),
+])
+def test_midscale_wrong_order_refused(tmp_path, conversions):
+    write_record(tmp_path / "midscale.dat", conversions)
+    with pytest.raises(blocks.BlockError, match="does not hold"):
         blocks.midscale(tmp_path)
+
+
+@pytest.mark.parametrize("conversions", [CONVERSIONS[:1], CONVERSIONS[:2], CONVERSIONS + CONVERSIONS[2:]])
+def test_midscale_wrong_count_refused(tmp_path, conversions):
+    write_record(tmp_path / "midscale.dat", conversions)
+    with pytest.raises(blocks.BlockError, match="DONE pulses"):
+        blocks.midscale(tmp_path)
+
+
+@pytest.mark.parametrize("number", [0, 2])
+def test_midscale_timed_out_ramp_refused(tmp_path, number):
+    write_record(tmp_path / "midscale.dat", timed_out=number)
+    with pytest.raises(blocks.BlockError, match="crossing"):
+        blocks.midscale(tmp_path)
+
+
+def test_midscale_missing_record_refused(tmp_path):
+    with pytest.raises(OSError):
+        blocks.midscale(tmp_path)
+
+
+def test_midscale_old_columns_refused(tmp_path):
+    write_record(tmp_path / "midscale.dat")
+    path = tmp_path / "midscale.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(" v(vin_s)", "")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(blocks.BlockError, match="columns"):
+        blocks.midscale(tmp_path)
+
+
+# Agreement with the model
+MODEL = {"midscale_code": 126, "midscale_code_real": 126.80, "bypass_low_code_real": 26.30,
+         "bypass_high_code_real": 229.08, "bypass_gain_pct": -0.98}
+TRANSISTOR = {"code": 126, "code_real": 126.82, "low_code": 25, "low_code_real": 26.40, "high_code": 228,
+              "high_code_real": 228.96, "gain_pct": -1.09}
+
+
+def test_agreement_known_answer():
+    result = model_bench.agreement(MODEL, TRANSISTOR)
+    assert result["agreement_lsb"] == 0.0
+    assert result["agreement_real_lsb"] == pytest.approx(0.02)
+    assert result["gain_code12_pct"] == -1.09
+    assert result["model_gain_code12_pct"] == -0.98
+    # Transistors less model, so a model that reads high gives a negative gap
+    assert result["gain_gap_pct"] == pytest.approx(-0.11)
+
+
+def test_agreement_in_the_other_order():
+    model = dict(MODEL, bypass_gain_pct=-1.09)
+    transistor = dict(TRANSISTOR, gain_pct=-0.98)
+    assert model_bench.agreement(model, transistor)["gain_gap_pct"] == pytest.approx(0.11)
+
+
+def test_agreement_without_transistors_or_crossing():
+    assert set(model_bench.agreement(MODEL, None)) == {"model_low_code_real", "model_high_code_real",
+                                                      "model_gain_code12_pct"}
+    result = model_bench.agreement(dict(MODEL, bypass_gain_pct=None, bypass_high_code_real=math.nan), TRANSISTOR)
+    assert "gain_gap_pct" not in result and "model_gain_code12_pct" not in result
+    assert result["gain_code12_pct"] == -1.09
 
 
 # Staging

@@ -48,6 +48,15 @@ def test_typical_landing_and_midscale(typical):
     assert typical["midscale_code_real"] == pytest.approx(expected, abs=1e-6)
 
 
+def test_typical_bypass_gain(typical):
+    # The same ramp at the nominal code, at the held 0.1 and 0.9 V
+    tau = 3001 * 4.0e-6
+    low, high = ((12.5e-9 - tau * math.log(1 - held / 1500)) / PERIOD for held in (0.1, 0.9))
+    assert typical["bypass_low_code_real"] == pytest.approx(low, abs=1e-6)
+    assert typical["bypass_high_code_real"] == pytest.approx(high, abs=1e-6)
+    assert typical["bypass_gain_pct"] == pytest.approx(100 * ((high - low) / 204.8 - 1), abs=1e-6)
+
+
 def test_typical_linearity(typical):
     # The bow of A = 3000 is about 0.02 LSB, below the ramp's resolution
     assert typical["inl_lsb"] < 0.1

@@ -54,7 +54,13 @@ FIGURES = {
 }
 
 RECORD_COLUMNS = ("time", "v(en)", "v(done)", "v(rst_int)", "v(trk)", "v(az)", "v(swp)",
-                  "code", "preamp", "ramp")
+                  "v(vin_s)", "code", "preamp", "ramp")
+
+# Inputs of the CAL_BYPASS conversions in the order of midscale.sp, each
+# held steady from SETTLED before its hold edge to its DONE pulse
+MIDSCALE_VOLTS = (0.6, 0.2, 1.0)
+HELD_TOLERANCE = 1e-3
+SETTLED = 0.5e-6
 
 # Any of these in a log voids the run. ngspice keeps going after most of
 # them and still exits with 0.
@@ -329,10 +335,7 @@ def check(result):
 # Mid-scale conversion
 # ============================================================================
 
-def midscale(folder):
-    """Code and real-valued code of the one conversion in midscale.dat, read
-    as bench/measure_convert.py reads the convert bench."""
-    path = folder / "midscale.dat"
+def read_record(path):
     with open(path) as handle:
         header = tuple(handle.readline().split())
         if header != RECORD_COLUMNS:
@@ -344,32 +347,62 @@ def midscale(folder):
     if table.shape[0] < 2 or table.shape[1] != len(RECORD_COLUMNS) or not np.all(np.isfinite(table)):
         raise BlockError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, or values not finite")
     record = {name: table[:, index] for index, name in enumerate(RECORD_COLUMNS)}
-    time = record["time"]
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(record["time"]) <= 0):
         raise BlockError(f"{path}: time does not increase")
+    return record
 
-    done = measure_convert.crossings(time, record["v(done)"], LOGIC_THRESHOLD)
-    if done.size != 1:
-        raise BlockError(f"{path}: {done.size} DONE pulses, not one")
-    done = float(done[0])
+
+def conversion(record, done, volts, path):
+    """Code and real-valued code of the conversion that ends at done, whose
+    held input must be volts."""
+    time = record["time"]
     if time[-1] < done + CODE_READ_DELAY:
         raise BlockError(f"{path}: the record ends {time[-1] - done:.3g} s after DONE")
     start = measure_convert.last_before(
         measure_convert.crossings(time, record["v(rst_int)"], LOGIC_THRESHOLD, rising=False), done)
     if start is None:
-        raise BlockError(f"{path}: no ramp start before DONE")
+        raise BlockError(f"{path}: no ramp start before DONE at {done:.4g} s")
+    hold = measure_convert.last_before(
+        measure_convert.crossings(time, record["v(trk)"], LOGIC_THRESHOLD, rising=False), start)
+    if hold is None:
+        raise BlockError(f"{path}: no hold edge before the ramp that ends at {done:.4g} s")
+    window = record["v(vin_s)"][(time >= hold - SETTLED) & (time <= done)]
+    if window.size == 0 or np.max(np.abs(window - volts)) > HELD_TOLERANCE:
+        raise BlockError(f"{path}: the conversion that ends at {done:.4g} s does not hold a steady {volts} V")
 
     # Latch kickback can lift the preamplifier output above zero early in
-    # the ramp, so the crossing is the last one before DONE
+    # the ramp, so the crossing is the last one before DONE. A ramp that
+    # timed out would leave the output below zero at its end.
     rises = measure_convert.crossings(time, record["preamp"], 0.0)
     rises = rises[(rises > start) & (rises < done)]
-    if rises.size == 0:
-        raise BlockError(f"{path}: no preamplifier crossing in the ramp")
+    if rises.size == 0 or measure_convert.value_at(time, record["preamp"], done - 0.5 * PERIOD) <= 0.0:
+        raise BlockError(f"{path}: no preamplifier crossing held to the end of the ramp at {volts} V")
 
     code = measure_convert.value_at(time, record["code"], done + CODE_READ_DELAY)
     if abs(code - round(code)) > 1e-6:
         raise BlockError(f"{path}: DOUT reads {code} after DONE")
-    return {"code": int(round(code)), "code_real": float((rises[-1] - start) / PERIOD)}
+    return int(round(code)), float((rises[-1] - start) / PERIOD)
+
+
+def midscale(folder):
+    """Codes of the CAL_BYPASS conversions in midscale.dat, read as
+    bench/measure_convert.py reads the convert bench, and their gain error."""
+    path = folder / "midscale.dat"
+    record = read_record(path)
+    dones = measure_convert.crossings(record["time"], record["v(done)"], LOGIC_THRESHOLD)
+    if dones.size != len(MIDSCALE_VOLTS):
+        raise BlockError(f"{path}: {dones.size} DONE pulses, not {len(MIDSCALE_VOLTS)}")
+    found = {volts: conversion(record, float(done), volts, path) for done, volts in zip(dones, MIDSCALE_VOLTS)}
+    (code, code_real), (low, low_real), (high, high_real) = (found[volts] for volts in MIDSCALE_VOLTS)
+    return {
+        "code": code,
+        "code_real": code_real,
+        "low_code": low,
+        "low_code_real": low_real,
+        "high_code": high,
+        "high_code_real": high_real,
+        "gain_pct": measure_convert.gain_error_pct(low_real, high_real, MIDSCALE_VOLTS[1], MIDSCALE_VOLTS[2]),
+    }
 
 
 # ============================================================================
@@ -392,7 +425,8 @@ def run(folder, environ=None, midscale_run=True):
     """Runs every block deck at the corner of the environment in folder,
     writes the parameter file and midscale.txt there and returns what they
     hold, with the consistency checks and the CPU time of each deck. Without
-    midscale_run the mid-scale conversion is left out, and so is its file."""
+    midscale_run the CAL_BYPASS conversions are left out, and so is their
+    file."""
     environ = dict(os.environ if environ is None else environ)
     corner = environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -416,7 +450,7 @@ def run(folder, environ=None, midscale_run=True):
     if midscale_run:
         figures("midscale", folder)
         conversion = midscale(folder)
-        write(folder / MIDSCALE_FILE, f"Transistor-level mid-scale conversion at {corner}", conversion)
+        write(folder / MIDSCALE_FILE, f"Transistor-level CAL_BYPASS conversions at {corner}", conversion)
     return {
         "parameters": result,
         "midscale": conversion,

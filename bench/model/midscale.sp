@@ -1,10 +1,9 @@
-* midscale.sp   Mid-scale conversion after a CAL_BYPASS wake-up from power-down
+* midscale.sp   Mid-scale and gain conversions after a CAL_BYPASS wake-up
 * ============================================================================
 * The transient starts from the operating point with EN low, which is the
-* state that power-down leaves. CAL_BYPASS skips the search, so the ramp
-* follows the 96-cycle wake phase at the nominal code 12. The run stops 10 ns
-* after the DONE pulse of the one conversion at 0.6 V. blocks.py reads the
-* record on the simulator's own time points.
+* state that power-down leaves. CAL_BYPASS skips the search, so the first
+* ramp follows the 96-cycle wake phase at the nominal code 12. blocks.py
+* reads the record on the simulator's own time points.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -16,9 +15,23 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
-* Input
+* Test sequence, stepped by the converter's own DONE pulses
 * ----------------------------------------------------------------------------
-vin   vin_s 0 0.6
+* The input steps at DONE, early in the next 1 us tracking phase.
+*   count 0: wake-up at 0.6 V, the mid-scale code
+*   count 1: 0.2 V
+*   count 2: 1.0 V
+*   count 3: the run stops 10 ns later
+adone [done] [done_d] bench_adc
+aq0   nq0 done_d NULL NULL q0 nq0 bench_dff
+aq1   nq1 nq0    NULL NULL q1 nq1 bench_dff
+adac  [q0 q1] [c0 c1] bench_count
+.model bench_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
+.model bench_dff d_dff clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n fall_delay=0.1n
+.model bench_count dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
+
+bcnt  count 0 v = v(c0) + 2*v(c1)
+bin   vin_s 0 v = v(count) < 0.5 ? 0.6 : v(count) < 1.5 ? 0.2 : 1.0
 rin   vin_s vin 10k
 
 * ----------------------------------------------------------------------------
@@ -57,23 +70,24 @@ cl8 valid 0 10f
 cl9 done  0 10f
 
 * ----------------------------------------------------------------------------
-* Stop flag, 10 ns after DONE rises
+* Stop flag, 10 ns after the third DONE rises
 * ----------------------------------------------------------------------------
-adone [done] [done_d] bench_adc
-astop done_d stop_d bench_delay
-aflag [stop_d] [halt] bench_dac
-.model bench_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
+bst   stop_a 0 v = v(count) > 2.5 ? 1 : 0
+ast   [stop_a] [stop_d] bench_adc
+astop stop_d stop_late bench_delay
+aflag [stop_late] [halt] bench_dac
 .model bench_delay d_buffer rise_delay=10n fall_delay=10n
 .model bench_dac dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
 
-* A bypass ramp at ss_cold ends near 9 us. A run that reaches 14 us has no
-* DONE pulse, and the record then fails to give a code.
+* The 1.0 V ramp at ss_cold ends near 22 us, and a ramp that times out at
+* 383 periods ends near 25 us. A run that reaches 28 us has no third DONE
+* pulse, and the record then fails to give the gain.
 .options klu
-.tran 1n 14u 0 10n
+.tran 1n 28u 0 10n
 
 .control
 set num_threads=1
-save v(en) v(done) v(rst_int) v(trk) v(az) v(swp) v(halt)
+save v(en) v(done) v(rst_int) v(trk) v(az) v(swp) v(vin_s) v(halt)
 + v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xtop.xcmp.op) v(xtop.xcmp.om) v(xtop.op) v(xtop.on)
 stop when v(halt) > 0.5
@@ -84,6 +98,6 @@ let preamp = v(xtop.xcmp.op) - v(xtop.xcmp.om)
 let ramp = v(xtop.op) - v(xtop.on)
 set wr_singlescale
 set wr_vecnames
-wrdata midscale.dat v(en) v(done) v(rst_int) v(trk) v(az) v(swp) code preamp ramp
+wrdata midscale.dat v(en) v(done) v(rst_int) v(trk) v(az) v(swp) v(vin_s) code preamp ramp
 .endc
 .end

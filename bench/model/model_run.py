@@ -295,15 +295,23 @@ def ramp_figures(image, work):
 
 
 def bypass_figures(image, work):
-    """CAL_BYPASS wake-up and one conversion at mid-scale."""
+    """CAL_BYPASS wake-up, then conversions at mid-scale and at the two gain
+    points at the nominal code."""
     results = simulate(image, work, "bypass")
     found = read_results(results)
     (code,), = only(found, "trim", results)
     if code != NOMINAL_CODE:
         raise ModelRunError(f"{results}: CAL_BYPASS used code {code}, not {NOMINAL_CODE}")
-    only(found, "point", results)
+    only(found, "point", results, 3)
     middle = point(found, MID_POINT, results)
-    return {"midscale_code": middle[1], "midscale_code_real": middle[2]}
+    low, high = point(found, LOW_POINT, results), point(found, HIGH_POINT, results)
+    return {
+        "midscale_code": middle[1],
+        "midscale_code_real": middle[2],
+        "bypass_low_code_real": low[2],
+        "bypass_high_code_real": high[2],
+        "bypass_gain_pct": gain_error(low[2], high[2]),
+    }
 
 
 def check_rc_extremes(rc12, highest=RC12_HIGHEST, lowest=RC12_LOWEST):

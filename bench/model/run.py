@@ -22,6 +22,39 @@ def show(name, value):
         print(f"{name} = {value}")
 
 
+def agreement(model, transistor):
+    """The model's CAL_BYPASS figures at the nominal code, and with the
+    transistor conversions (None when they were left out) the mid-scale
+    agreement and the gain gap, transistors less model. A figure of a ramp
+    that never crossed is left out."""
+    result = {}
+    model_gain = model["bypass_gain_pct"]
+    if model_gain is not None:
+        result["model_low_code_real"] = model["bypass_low_code_real"]
+        result["model_high_code_real"] = model["bypass_high_code_real"]
+        result["model_gain_code12_pct"] = model_gain
+    if transistor is None:
+        return result
+
+    # Mid-scale agreement
+    result["midscale_code"] = transistor["code"]
+    result["midscale_code_real"] = transistor["code_real"]
+    result["model_midscale_code"] = model["midscale_code"]
+    result["model_midscale_code_real"] = model["midscale_code_real"]
+    result["agreement_lsb"] = float(abs(model["midscale_code"] - transistor["code"]))
+    difference = abs(model["midscale_code_real"] - transistor["code_real"])
+    if math.isfinite(difference):
+        result["agreement_real_lsb"] = float(difference)
+
+    # Gain at the nominal code
+    for name in ("low_code", "low_code_real", "high_code", "high_code_real"):
+        result[name] = transistor[name]
+    result["gain_code12_pct"] = transistor["gain_pct"]
+    if model_gain is not None:
+        result["gain_gap_pct"] = transistor["gain_pct"] - model_gain
+    return result
+
+
 def main(argv):
     # The points at 1.62 V and 85 C judge the model alone, so they can leave
     # out the transistor conversion that only the agreement row needs
@@ -63,18 +96,8 @@ def main(argv):
         if model.get(name) is not None:
             show(name, model[name])
 
-    # Mid-scale agreement at the nominal code
-    transistor = measured["midscale"]
-    if transistor is None:
-        return 0
-    show("midscale_code", transistor["code"])
-    show("midscale_code_real", transistor["code_real"])
-    show("model_midscale_code", model["midscale_code"])
-    show("model_midscale_code_real", model["midscale_code_real"])
-    show("agreement_lsb", float(abs(model["midscale_code"] - transistor["code"])))
-    difference = abs(model["midscale_code_real"] - transistor["code_real"])
-    if math.isfinite(difference):
-        show("agreement_real_lsb", float(difference))
+    for name, value in agreement(model, measured["midscale"]).items():
+        show(name, value)
     return 0
 
 
