@@ -79,9 +79,9 @@ aflag [stop_late] [halt] bench_dac
 .model bench_delay d_buffer rise_delay=10n fall_delay=10n
 .model bench_dac dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
 
-* The 1.0 V ramp at ss_cold ends near 22 us, and a ramp that times out at
-* 383 periods ends near 25 us. A run that reaches 28 us has no third DONE
-* pulse, and the record then fails to give the gain.
+* The 1.0 V ramp at ss_cold ends near 21 us, and a ramp that times out at
+* 383 periods would end near 24 us. A run that reaches 28 us has no third
+* DONE pulse, and the record then fails to give the gain.
 .options klu
 .tran 1n 28u 0 10n
 

@@ -57,7 +57,7 @@ def agreement(model, transistor):
 
 def main(argv):
     # The points at 1.62 V and 85 C judge the model alone, so they can leave
-    # out the transistor conversion that only the agreement row needs
+    # out the transistor conversions that only the agreement rows need
     if argv[1:] not in ([], ["--no-midscale"]):
         print("model: the only option is --no-midscale", file=sys.stderr)
         return 1
