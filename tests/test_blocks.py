@@ -99,21 +99,20 @@ def test_parameter_not_finite():
 
 
 # OTA characteristic
-def rc_gain_log(gains):
-    lines = [f"rc_code{code} = {4e-6 * (35.3 + code) / 47.3:.6g}" for code in range(32)]
-    lines += [f"lag_code{code} = {24e-9 - 0.2e-9 * code:.6g}" for code in range(32)]
+def ota_gain_log(gains):
+    lines = []
     for point, gain in enumerate(gains):
         lines += [f"ota_level_{point:02d} = {0.05 * point:.4g}", f"ota_gain_{point:02d} = {gain:.6g}"]
-    lines += ["rc_network_code12 = 3.99e-06", "vcm_out = 0.8", f"ota_gain_ramp_low = {gains[0]:.6g}",
+    lines += ["vcm_out = 0.8", f"ota_gain_ramp_low = {gains[0]:.6g}",
               f"ota_gain_ramp_high = {gains[20]:.6g}"]
     return "\n".join(lines) + "\n"
 
 
 def test_characteristic_read(tmp_path):
     gains = [2000.0 - 30.0 * point for point in range(blocks.OTA_POINTS)]
-    (tmp_path / "rc_gain.log").write_text(rc_gain_log(gains))
-    (tmp_path / "rc_gain.err").write_text("")
-    levels, read = blocks.characteristic(blocks.figures("rc_gain", tmp_path))
+    (tmp_path / "ota_gain.log").write_text(ota_gain_log(gains))
+    (tmp_path / "ota_gain.err").write_text("")
+    levels, read = blocks.characteristic(blocks.figures("ota_gain", tmp_path))
     assert levels[20] == pytest.approx(1.0)
     assert read == pytest.approx(gains)
 
@@ -126,10 +125,10 @@ def test_characteristic_read(tmp_path):
 ])
 def test_characteristic_refused(tmp_path, damage):
     gains = [2000.0 - 30.0 * point for point in range(blocks.OTA_POINTS)]
-    (tmp_path / "rc_gain.log").write_text(damage(rc_gain_log(gains)))
-    (tmp_path / "rc_gain.err").write_text("")
+    (tmp_path / "ota_gain.log").write_text(damage(ota_gain_log(gains)))
+    (tmp_path / "ota_gain.err").write_text("")
     with pytest.raises(blocks.BlockError):
-        blocks.characteristic(blocks.figures("rc_gain", tmp_path))
+        blocks.characteristic(blocks.figures("ota_gain", tmp_path))
 
 
 def test_virtual_ground_constant_gain():
@@ -320,3 +319,34 @@ def test_stage_fills_paths(tmp_path):
     assert "$ROOT" not in deck and "$SIGNOFF" not in deck and "$PDK_ROOT" not in deck
     cosim = (tmp_path / "sequencer_cosim.spice").read_text()
     assert f"{ROOT}/build/sequencer/lt_sequencer_cosim.vvp" in cosim
+
+
+# Operating-point fallbacks in the error file
+RECOVERED = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+             "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+
+
+def write_ota_gain(folder, errors):
+    gains = [2000.0 - 30.0 * point for point in range(blocks.OTA_POINTS)]
+    (folder / "ota_gain.log").write_text(ota_gain_log(gains))
+    (folder / "ota_gain.err").write_text("\n".join(errors) + "\n")
+
+
+def test_gmin_fallback_recovered(tmp_path):
+    write_ota_gain(tmp_path, RECOVERED + RECOVERED)
+    assert blocks.figures("ota_gain", tmp_path)["ota_gain_20"] == pytest.approx(1400.0)
+
+
+@pytest.mark.parametrize("errors", [
+    RECOVERED[:2] + ["Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+                     "Note: Starting source stepping", "Note: Source stepping completed"],
+    RECOVERED[:2] + ["Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+                     "Note: Transient op started", "Note: Transient op finished successfully"],
+    RECOVERED[:2],
+    RECOVERED[:3],
+    ["Note: True gmin stepping completed", "Warning: Dynamic gmin stepping failed"],
+])
+def test_gmin_fallback_not_recovered(tmp_path, errors):
+    write_ota_gain(tmp_path, errors)
+    with pytest.raises(blocks.BlockError):
+        blocks.figures("ota_gain", tmp_path)

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import measure_convert  # noqa: E402
 
 # Longest first, so the short decks share the second slot
-DECKS = ("midscale", "comparator_path", "rc_gain", "ramp_start")
+DECKS = ("midscale", "comparator_path", "ota_gain", "rc_gain", "ramp_start")
 PARALLEL = 2
 
 PERIOD = 31.25e-9
@@ -40,9 +40,10 @@ ANCHOR_CODE = 0
 FIGURES = {
     "rc_gain": tuple(f"rc_code{code}" for code in range(CODES))
     + tuple(f"lag_code{code}" for code in range(CODES))
-    + tuple(f"ota_level_{point:02d}" for point in range(OTA_POINTS))
+    + ("rc_network_code12",),
+    "ota_gain": tuple(f"ota_level_{point:02d}" for point in range(OTA_POINTS))
     + tuple(f"ota_gain_{point:02d}" for point in range(OTA_POINTS))
-    + ("rc_network_code12", "vcm_out", "ota_gain_ramp_low", "ota_gain_ramp_high"),
+    + ("vcm_out", "ota_gain_ramp_low", "ota_gain_ramp_high"),
     "ramp_start": ("ramp_slope", "ramp_level", "reset_level", "ramp_cm", "vref_diff", "ramp_delay",
                    "ramp_delay_code0"),
     "comparator_path": tuple(f"trip_run{run}" for run in range(len(HOLDS)))
@@ -163,6 +164,17 @@ def simulate(names, folder, environ, source=DECK_DIR):
     return cpu
 
 
+def recovered(lines, index):
+    """True where lines[index] is a failed dynamic gmin stepping that the
+    true gmin stepping right after it carried to a converged operating
+    point. Every other fallback (source stepping, the transient operating
+    point) voids the run, because it can settle on a dead state."""
+    if lines[index] != "Warning: Dynamic gmin stepping failed":
+        return False
+    return lines[index + 1:index + 3] == ["Note: Starting true gmin stepping",
+                                          "Note: True gmin stepping completed"]
+
+
 def figures(name, folder, expected=None):
     """The figures that a deck echoes, each exactly once and finite, from
     its standard output (.log). Its standard error (.err) must be there and
@@ -170,8 +182,9 @@ def figures(name, folder, expected=None):
     expected = FIGURES[name] if expected is None else expected
     log = folder / f"{name}.log"
     errors = folder / f"{name}.err"
-    for number, line in enumerate(errors.read_text().splitlines(), 1):
-        if FAILURE.search(line):
+    lines = [line.strip() for line in errors.read_text().splitlines()]
+    for number, line in enumerate(lines, 1):
+        if FAILURE.search(line) and not recovered(lines, number - 1):
             raise BlockError(f"{errors}:{number}: {line.strip()}")
     found = {}
     for number, line in enumerate(log.read_text().splitlines(), 1):
@@ -440,7 +453,7 @@ def run(folder, environ=None, midscale_run=True):
 
     decks = DECKS if midscale_run else tuple(name for name in DECKS if name != "midscale")
     cpu = simulate(decks, folder, environ)
-    rc_gain = figures("rc_gain", folder)
+    rc_gain = {**figures("rc_gain", folder), **figures("ota_gain", folder)}
     ramp = figures("ramp_start", folder)
     comparator = figures("comparator_path", folder)
     result, checks = parameters(corner, rc_gain, ramp, comparator)

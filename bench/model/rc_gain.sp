@@ -1,4 +1,4 @@
-* rc_gain.sp   Integrator RC and lag at every code, OTA characteristic
+* rc_gain.sp   Integrator RC and lag at every code
 * ============================================================================
 * Both references sit at VCM and carry only the difference dm, so the
 * integrator rests at its symmetric operating point with the reset open.
@@ -12,14 +12,6 @@
 * finite-gain leak adds under 0.05 ns and the second-order terms under 0.3 %.
 * The input resistors' own delay is in it, so the model takes only its
 * change from code to code.
-*
-* For the OTA characteristic a servo sets the output difference to a target
-* at DC through the references. Its low-pass (1 GOhm, 1 F) leaves it open at
-* 1 Hz, so the AC gain at each target is the OTA's incremental gain there,
-* the output difference over the difference of the virtual grounds. The
-* ramp only rises from the reset level and the circuit is symmetric, so the
-* targets run from 0 to 1.6 V, where VON reaches VSS. Every operating point
-* needs gmin stepping (about 0.7 s with its AC point), so the step is 50 mV.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -27,13 +19,11 @@
 .include $ROOT/spice/lt_top.spice
 .include $ROOT/bench/lib/bench_bias.spice
 
-.param servo = 0
-
 * ----------------------------------------------------------------------------
 * Supply, references and bias
 * ----------------------------------------------------------------------------
 vdda   vdda   0      {vdd}
-vdm    dm     dms    dc 0 ac 1
+vdm    dm     0      dc 0 ac 1
 brp    vrp_s  0      v = 0.8 + v(dm)/2
 brn    vrn_s  0      v = 0.8 - v(dm)/2
 rrp    vrp_s  vrefp  100
@@ -48,15 +38,6 @@ ccm    vcm    0      1p
 xib    ibias  vdda   bench_ibias
 xbias  ibias  en     enb    ibota  ibcm   ibcmp  vdda   0      lt_bias
 xcd    ibcmp  ibcmp  0      0      sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ----------------------------------------------------------------------------
-* Output servo
-* ----------------------------------------------------------------------------
-vtg    target 0      dc 0
-bse    serr   0      v = v(target) - v(op) + v(on)
-rsf    serr   sfilt  1G
-csf    sfilt  0      1
-bsv    dms    0      v = servo*v(sfilt)
 
 * ----------------------------------------------------------------------------
 * Control pins, integrating, code bits set by alter
@@ -93,6 +74,11 @@ cln    on     0      250f
 
 .options klu
 
+* Every code solves its operating point afresh. Started from zero, some
+* codes at ff_hot settled only through the transient operating point, so
+* the outputs and virtual grounds start near VCM.
+.nodeset v(op)=0.8 v(on)=0.8 v(xint.xloop.vgp)=0.8 v(xint.xloop.vgn)=0.8
+
 .control
 set num_threads=1
 save v(op) v(on) v(vrefp) v(vrefn) v(xint.xloop.vgp) v(xint.xloop.vgn)
@@ -101,12 +87,6 @@ save v(op) v(on) v(vrefp) v(vrefn) v(xint.xloop.vgp) v(xint.xloop.vgn)
 setplot const
 let k = 0
 let bit = 0
-let n = 0
-let level = 0
-let gain0 = 0
-let last = 0
-let points = 33
-let step = 0.05
 
 * ----------------------------------------------------------------------------
 * RC and lag at every code
@@ -137,50 +117,6 @@ while k < 32
     echo "rc_network_code12 = $&rc_network"
   end
   let k = k + 1
-end
-
-* ----------------------------------------------------------------------------
-* OTA characteristic at code 12
-* ----------------------------------------------------------------------------
-alterparam servo = 1
-reset
-alter vb4 dc = 0
-alter vb3 dc = 1
-alter vb2 dc = 1
-alter vb1 dc = 0
-alter vb0 dc = 0
-
-op
-let vcm_out = (v(op) + v(on))/2
-echo "vcm_out = $&vcm_out"
-
-while n < points
-  let level = n*step
-  alter vtg dc = $&level
-  ac lin 1 1 1
-  let gain = mag((v(op) - v(on))/(v(xint.xloop.vgn) - v(xint.xloop.vgp)))
-  if n = 0
-    let gain0 = gain
-    echo "ota_gain_ramp_low = $&gain"
-  end
-  if n = 20
-    echo "ota_gain_ramp_high = $&gain"
-  end
-  if n < 10
-    echo "ota_level_0$&n = $&level"
-    echo "ota_gain_0$&n = $&gain"
-  else
-    echo "ota_level_$&n = $&level"
-    echo "ota_gain_$&n = $&gain"
-  end
-  let last = gain
-  let n = n + 1
-end
-
-* The swept range must reach the collapse of the gain
-if last >= gain0/10
-  echo "the gain at the last target is still $&last, above a tenth of its balance value"
-  quit 1
 end
 .endc
 .end
