@@ -1880,3 +1880,153 @@ at is the number of MOS instances that every whole-circuit deck carries
 (about 390, of which the core's fingers are 134), which only a change of
 layout or circuit can cut. The budget stays open in signoff/pending with
 this run's figure.
+
+19. Code range at the kit's RC extremes
+=======================================
+
+19.1 Reach rows judged away from the extremes
+---------------------------------------------
+
+The two reach rows were judged at the locked corners moved to the other
+temperature end, RC at code 31 at ff_hot and -40 C (4.055 us) and RC at
+code 0 at ss_cold and 85 C (3.901 us). Neither is the kit's extreme part.
+The trim bench at ss with low passives at -40 C read RC at code 31 of
+3.986 us at 1.62 V and 3.972 us at 1.98 V, short of the 4.0 us target, and
+ff with high passives at 85 C and 1.62 V read RC at code 0 of 3.982 us.
+The code range spans 1.88 to 1 in RC and the kit's RC from its lowest part
+to its highest the same, so neither end had room. Both rows now stand in a
+configuration of their own, signoff/lumtick_reach.toml, which runs the trim
+bench alone at the four extreme parts (ss with low passives at -40 C at
+1.62 and 1.98 V, ff and ss with high passives at 85 C and 1.62 V). Its
+limits hold 0.3 % of RC to spare at each end (at least 4.012 us at code 31,
+at most 3.988 us at code 0).
+
+19.2 The MOS corner's share of RC
+---------------------------------
+
+The earlier notes put the MOS corner's 2 % on RC down to the reference
+switches, untraced. Trim runs at code 31 with the four reference switches
+replaced by 1 Ohm resistors moved RC by only 0.28 % (ss) and 0.15 % (ff),
+so the switches are a small part of it. The rest is the poly critical
+dimension. The kit's poly resistor model widens the body by 2e6 times
+sw_polycd, and the MOS parameter sets carry sw_polycd of +5.5 nm (ss) and
+-5.5 nm (ff), which moves the effective width by 0.011 um each way. On the
+1 um input strips that is 1.1 % of R either way, 2.2 % in all.
+
+The input resistors were redrawn at 2 um, which halves that share. The
+code range can't widen instead, because trim_step has 0.023 % to spare and
+the range already has the most codes that step allows. The resistors sit at
+static levels through every ramp (the references stay connected in reset
+and the virtual grounds stay at VCM), so their larger substrate capacitance
+adds no ramp delay, only 8 fF more at each virtual ground.
+
+The attempts are given in the table below (trim bench, extracted core, RC
+in us). The first row edited only the extracted netlist of the old layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Segment, strip (um)
+     - ss low RC, -40 C, code 31, 1.62 / 1.98 V
+     - ff high RC, 85 C, 1.62 V, code 0
+     - ss high RC, 85 C, 1.62 V, code 0
+   * - Before, w = 1
+     - 310.4, 154.6
+     - 3.986 / 3.972
+     - 3.982
+     - 3.901
+   * - Netlist only, w = 2, same R
+     - about 621, 310.46
+     - not run / 3.993
+     - 3.961
+     - 3.922
+   * - A, w = 2
+     - 625.81, 155.525
+     - 4.032 / 4.018
+     - 3.984
+     - 3.946
+   * - B, w = 2
+     - 625.65, 155.485
+     - 4.031 / 4.017
+     - 3.983
+     - 3.945
+   * - C, w = 2, chains reversed (kept)
+     - 625.86, 155.54
+     - 4.031 / 4.017
+     - 3.983
+     - 3.945
+
+Attempt C leaves 0.42 % of RC to spare at both ends (4.0169 and 3.9831 us).
+Each segment is four straight strips, 16 strips a side in n p p n order
+about one centroid with a dummy at each edge, on a 3 um pitch. The core
+grew from 449 x 235 um to 515 x 235 um (120,811 um2).
+
+Attempt B lost span margin. The wider block ran the vgp and vgn tracks
+about 66 um further beside op and on, which added 2.3 to 2.7 fF of
+feedback capacitance of the wrong sign, and the span at ff_hot fell to
+30.557 %. The chains now start at the virtual grounds on the block's left
+edge, which brought the op to vgp coupling to 97.6 fF (98.8 before) and the
+span back to 30.568 %. trim_step keeps 0.0227 % to spare (0.0229 before).
+
+19.3 Model bench stopped at ff_hot
+----------------------------------
+
+On the new core the OTA sweep of the model bench's RC deck found no
+operating point at 9 of 33 targets at ff_hot. Gmin and source stepping
+failed, and ngspice's transient operating point settled on dead states with
+gains of 0.02 to 1.7, which the bench's failure check caught. Each target
+and each code solves its operating point afresh, through the servo's high
+DC loop gain. A .nodeset near VCM on the outputs and virtual grounds cures
+it, but in the code loop it left failed dynamic gmin steppings that the
+true gmin stepping then carried through, which the check also voided. The
+OTA characteristic now runs in a deck of its own (ota_gain.sp), both decks
+start from the .nodeset, and a failed dynamic gmin stepping that is
+followed at once by a completed true gmin stepping no longer voids a run.
+Source stepping and the transient operating point still do. RC at tt moved
+by at most 1.1e-4 of its value with the .nodeset, and the OTA gains by
+1e-5 except at the balance point (2218 against 2212).
+
+19.4 RC extremes of the model
+-----------------------------
+
+The model's RC extremes at code 12 were typed in from the parts that the
+crossings happened to run, and a corner beyond them only had its window
+clipped. The ss part with low passives at -40 C and 1.98 V lay 0.36 %
+below the lowest. The model bench now fails a corner whose RC at code 12
+lies outside the two values, and bench/crossings.toml holds that part
+(ss_lowrc_cold_highv). The values were measured again on the new core at
+the two extreme parts.
+
+19.5 Integrator reset noise
+---------------------------
+
+The noise bench drove the ramp plates from a quiet 100 Ohm source in its
+auto-zero runs, so it left out the integrator's own noise while in reset.
+The comparator decides on the ramp's level at the crossing less its level
+at the auto-zero, and the level at the release is frozen onto the banks,
+so the integrator's change from the auto-zero opening to the release
+reaches the decision. That interval is 2.5 clock periods for a calibration
+ramp (the release of trial codes 8 and up falls on a falling edge) and 2
+for a conversion. A .noise run of the integrator in reset gives the output
+spectrum, weighted by 4 sin^2(pi f tau) and referred as the ramp's own
+noise. At tt the outputs carry 145 uV rms, the change over the interval
+206 uV at the input, and the total rises from 481 to 523 uV rms.
+
+19.6 Model against transistors in one run
+-----------------------------------------
+
+The model and the convert bench were compared across two runs. The model
+bench now converts 0.2 and 1.0 V after its mid-scale CAL_BYPASS conversion
+on transistors, does the same in the model, and prints the gap in gain
+error at code 12, which is the tt part's landing code. The gap was
+-0.024, -0.019 and -0.015 % at tt, ss_cold and ff_hot on the old core
+(model bench, run by itself at each corner). It comes from three terms.
+The comparator trip span that the model takes from the comparator path
+deck, found in 1/8 LSB steps, against the span inside the conversions
+gives -0.019 % at tt (up to +-0.06 % from the step alone). A kick at the
+swap that grows with the held input (0.17 to 1.75 mV over 0.2 to 1.0 V at
+tt) runs the 1.0 V ramp about 0.5 ns ahead, which the model's one ramp
+start per code leaves out (-0.002 to -0.017 %). The ramp's bend near full
+scale adds -0.011 to +0.002 %. The project row model_gain_gap holds the gap
+within +-0.1 %.

@@ -402,3 +402,66 @@ circuit change.
        notes, section 18).
      - CPU table of the README, from the CI run of this release; design
        notes, section 18, with the figures of every row before and after
+
+7. Findings of the review of the code range and the noise bench
+===============================================================
+
+The landed netlists, model and benches were read again, and the trim and
+noise benches were run at points that the project had not run. The cases
+below failed on that release. One fix changed the drawn core, and the
+others changed benches, the model bench and the configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reach rows were judged at ff_hot at -40 C and ss_cold at
+       85 C, where RC is not extreme. The trim bench at ss with low
+       passives at -40 C read RC at code 31 of 3.986 us (1.62 V) and
+       3.972 us (1.98 V), short of 4.0 us, and ff with high passives at
+       85 C and 1.62 V read 3.982 us at code 0, five times closer than the
+       row printed.
+     - serious
+     - The poly critical dimension that the MOS corner carries moved the
+       1 um input resistors by 1.1 % each way. They are drawn at 2 um,
+       and the code range is centred between the extremes (design notes,
+       section 19.2). Both rows moved to a configuration of their own at
+       the four extreme parts, with 0.3 % of RC to spare in their limits.
+     - signoff/lumtick_reach.toml, rows trim_reach_low_rc and
+       trim_reach_high_rc; trim_span and trim_step at every corner
+   * - R2
+     - The model's RC extremes were typed in, and a corner beyond them
+       only had its landing window clipped. The ss part with low passives
+       at -40 C and 1.98 V lay 0.36 % below the lowest.
+     - minor
+     - The model bench fails a corner whose RC at code 12 lies outside the
+       extremes, which were measured again on the new core at the two
+       extreme parts. That part is a corner of bench/crossings.toml.
+     - model bench at every corner and at 1.62 V and 85 C; pytest cases
+       of the extremes check; make crossings
+   * - R3
+     - The noise bench left out the integrator's reset noise between the
+       auto-zero opening and the release, about 206 uV rms at the input at
+       tt.
+     - minor
+     - A .noise run of the integrator in reset, weighted over the 2.5
+       periods of that interval, is added in quadrature (design notes,
+       section 19.5).
+     - noise bench at every corner; pytest cases of the interval weight
+       against a one-pole spectrum
+   * - R4
+     - The model and the convert bench were compared across two runs and
+       two circuits, and at tt the model's window without the offset term
+       did not hold the convert bench's gain at code 12.
+     - minor
+     - The model bench converts 0.2 and 1.0 V on transistors after its
+       mid-scale conversion, does the same in the model, and prints the
+       gap in gain at code 12, which the three terms of design notes,
+       section 19.6 account for.
+     - model bench, row model_gain_gap at every corner

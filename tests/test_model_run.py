@@ -134,7 +134,7 @@ def test_rc_past_an_extreme_fails(rc12, side):
         model_run.check_rc_extremes(rc12)
 
 
-@pytest.mark.parametrize("rc12", [4.0e-6, 5.3263084e-6, 2.8320796e-6])
+@pytest.mark.parametrize("rc12", [4.0e-6, model_run.RC12_HIGHEST * (1 + 4e-7), model_run.RC12_LOWEST * (1 - 4e-7)])
 def test_rc_inside_the_extremes_passes(rc12):
     model_run.check_rc_extremes(rc12)
 

@@ -42,16 +42,15 @@ WINDOW_POINTS = 81
 
 # RC at code 12 of the kit's highest- and lowest-RC parts, design values
 # typed in from rc_12 of the model bench's block runs on the extracted core
-# at every corner of bench/crossings.toml and at 1.62 V and 85 C from each
-# (`signoff sim bench/crossings.toml model --samples 0`, commit c5c2d5d,
-# design notes, section 17.2): ff, high res and cap, 1.62 V, 85 C, and ss,
-# low res and cap, 1.62 V, -40 C. The MOS corner moves the ramp's RC by
-# about 2 % through the reference switches.
+# with 2 um input resistors (`signoff sim bench/crossings.toml model
+# --samples 0`, corners ff_highrc_hot_lowv and ss_lowrc_cold_highv): ff,
+# high res and cap, 1.62 V, 85 C, and ss, low res and cap, 1.98 V, -40 C.
+# The MOS corner moves RC through the poly width of the input resistors.
 # A corner outside them fails the run, because its landing window would be
 # cut short at the extreme unseen. The tolerance is half a unit in the last
 # of the 7 printed digits, so a rerun of an extreme part itself passes.
-RC12_HIGHEST = 5.326308e-6
-RC12_LOWEST = 2.832080e-6
+RC12_HIGHEST = 5.327953e-6
+RC12_LOWEST = 2.853856e-6
 RC12_TOLERANCE = 5e-7
 
 # Offset row's 3-sigma figure in the key parameters table: offset bench, 30

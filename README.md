@@ -126,7 +126,7 @@ The design is kept in the following folders.
 | synth/ | the Yosys script and the netlister that turn the sequencer into a SPICE netlist of kit cells |
 | flow/ | the OpenROAD flow settings, SDC and run script of the sequencer, and the parser of the flow's reports |
 | tests/ | Icarus testbenches of the sequencer, pytest cases, and their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations of the converter, of the drawn core and of the code range at the kit's RC extremes, the locked limits and the list of open items |
 | mk/ | make fragments for the sequencer, its flow, the layout, the datasheet plots, and the crossed-corner and mismatch sweeps |
 | doc/ | datasheet, design budgets, design review table, design notes, and the plots with the scripts that make them |
 
@@ -138,7 +138,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 |---|---|
 | `make run` | the convert bench at tt: a cold wake-up with trimmed and warm conversions, beside a CAL_BYPASS wake-up with its conversions (table below) |
 | `make layout` | draws the integrator core into build/gds/lt_core.gds (`make layout-png` renews the layout plot) |
-| `make test` | the Icarus tests of the sequencer and the pytest cases, then `signoff run`, whole, on signoff/lumtick.toml and signoff/lumtick_core.toml |
+| `make test` | the Icarus tests of the sequencer and the pytest cases, then `signoff run`, whole, on signoff/lumtick.toml, signoff/lumtick_core.toml and signoff/lumtick_reach.toml |
 | `make crossings` | the short benches, the convert bench's CAL_BYPASS deck and the model at the crossed corners of bench/crossings.toml, outside CI |
 | `make mismatch` | the convert bench at tt over six mismatch samples, with each sample's gain after trim, outside CI |
 | `make flow` | the stock OpenROAD flow of the sequencer into build/flow, printing its slack and violations |
