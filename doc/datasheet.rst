@@ -451,8 +451,9 @@ with CAL_BYPASS.
 
 The RC product at every capacitor code, from the model bench's block runs
 on the extracted core at each corner (same run), is shown below. The code
-range reaches the 4.0 us target at both ends of the temperature range
-(project rows trim_reach_low_rc and trim_reach_high_rc).
+range reaches the 4.0 us target with 0.3 % of RC to spare at the kit's
+lowest- and highest-RC parts (project rows trim_reach_low_rc and
+trim_reach_high_rc, section 5).
 
 .. image:: plots/rc_code.png
 
@@ -568,14 +569,15 @@ so the part sits on the edge between the two codes, and both results lie
 in the window. The window sweeps every RC of the corner by one code step
 either side of the corner's own, at the step of its landing code, so that
 it holds every landing position that a part near the corner can reach. It
-never goes past the kit's RC extremes, RC at code 12 of 2.832 us (low
-resistance and capacitance, ss, 1.62 V, -40 C) and 5.326 us (high, ff,
-1.62 V, 85 C), which the MOS corner moves by about 2 % through the
-reference switches. It adds the offset row's 3-sigma term (0.62 LSB, at 0.2 %
-of gain per mV) at each edge.
+never goes past the kit's RC extremes, RC at code 12 of 2.854 us (low
+resistance and capacitance, ss, 1.98 V, -40 C) and 5.328 us (high, ff,
+1.62 V, 85 C). The MOS corner moves RC by about 1.1 % through the poly
+width of the input resistors, and the model bench fails a corner whose RC
+lies outside those extremes. It adds the offset row's 3-sigma term (0.62
+LSB, at 0.2 % of gain per mV) at each edge.
 
 The code range covers the kit's RC extremes with a margin, given in the
-table below (model bench at the crossings of ``make crossings``, outside
+table below (model bench at the two parts of bench/crossings.toml, outside
 CI). The margin is how far RC can still move before the residual at the
 end code grows past one code step.
 
@@ -585,12 +587,16 @@ end code grows past one code step.
    * - Part
      - Landing code
      - Margin of the code range
-   * - Lowest RC (ss, low passives, 1.62 V, -40 C)
+   * - Lowest RC (ss, low passives, 1.98 V, -40 C)
      - 31
-     - 0.32 % of RC
+     - 1.17 % of RC
    * - Highest RC (ff, high passives, 1.62 V, 85 C)
      - 0
-     - 1.77 % of RC
+     - 1.74 % of RC
+
+The convert bench at the same parts lands at code 31 with +0.62 % after
+trim and at code 0 with -0.57 % (extracted core, design notes, section
+19.7).
 
 The windows of the high-RC parts at 85 C and 1.62 V read -2.10 % (ss) and
 -2.03 % (ff) at their low edge with the offset term, which no row holds

@@ -2030,3 +2030,36 @@ tt) runs the 1.0 V ramp about 0.5 ns ahead, which the model's one ramp
 start per code leaves out (-0.002 to -0.017 %). The ramp's bend near full
 scale adds -0.011 to +0.002 %. The project row model_gain_gap holds the gap
 within +-0.1 %.
+
+19.7 Convert bench at the extreme parts
+---------------------------------------
+
+The convert bench was run once at each extreme part on the final circuit
+(`signoff sim bench/crossings.toml convert`, extracted core). Both parts
+land at the end of the code range with a gain after trim well inside the
+limit, as the table below gives. The model bench at the same parts reads a
+margin of the code range (how far RC can still move before the residual at
+the end code grows past one code step) of 1.17 % for the lowest-RC part,
+against 0.32 % on the old core, and 1.74 % for the highest-RC part (1.77 %
+before). At the highest-RC part the model's landing window reads -2.03 %
+at its low edge with the offset term, as before the change, where no row
+is judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Landing code
+     - Gain after trim
+     - Code error at 0.2, 0.6, 1.0 V
+     - Code error at 1.08 V
+   * - Lowest RC (ss, low passives, 1.98 V, -40 C)
+     - 31
+     - +0.62 %
+     - 1.6 LSB
+     - 1.12 LSB
+   * - Highest RC (ff, high passives, 1.62 V, 85 C)
+     - 0
+     - -0.57 %
+     - 1.4 LSB
+     - 0.88 LSB

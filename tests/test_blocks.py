@@ -254,11 +254,13 @@ def test_midscale_wrong_count_refused(tmp_path, conversions):
         blocks.midscale(tmp_path)
 
 
-@pytest.mark.parametrize("number", [0, 2])
-def test_midscale_timed_out_ramp_refused(tmp_path, number):
+@pytest.mark.parametrize("number, name", [(0, "code_real"), (1, "low_code_real"), (2, "high_code_real")])
+def test_midscale_timed_out_ramp_has_no_real_code(tmp_path, number, name):
     write_record(tmp_path / "midscale.dat", timed_out=number)
-    with pytest.raises(blocks.BlockError, match="crossing"):
-        blocks.midscale(tmp_path)
+    result = blocks.midscale(tmp_path)
+    assert result[name] is None
+    assert (result["code"], result["low_code"], result["high_code"]) == (126, 25, 228)
+    assert (result["gain_pct"] is None) == (number != 0)
 
 
 def test_midscale_missing_record_refused(tmp_path):
@@ -350,3 +352,12 @@ def test_gmin_fallback_not_recovered(tmp_path, errors):
     write_ota_gain(tmp_path, errors)
     with pytest.raises(blocks.BlockError):
         blocks.figures("ota_gain", tmp_path)
+
+
+def test_agreement_with_a_timed_out_transistor_ramp():
+    transistor = dict(TRANSISTOR, high_code=255, high_code_real=None, gain_pct=None)
+    result = model_bench.agreement(MODEL, transistor)
+    assert "gain_gap_pct" not in result and "gain_code12_pct" not in result and "high_code_real" not in result
+    assert result["high_code"] == 255 and result["agreement_lsb"] == 0.0
+    result = model_bench.agreement(MODEL, dict(TRANSISTOR, code=255, code_real=None))
+    assert result["agreement_lsb"] == 129.0 and "agreement_real_lsb" not in result

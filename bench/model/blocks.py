@@ -383,23 +383,26 @@ def conversion(record, done, volts, path):
     if window.size == 0 or np.max(np.abs(window - volts)) > HELD_TOLERANCE:
         raise BlockError(f"{path}: the conversion that ends at {done:.4g} s does not hold a steady {volts} V")
 
-    # Latch kickback can lift the preamplifier output above zero early in
-    # the ramp, so the crossing is the last one before DONE. A ramp that
-    # timed out would leave the output below zero at its end.
-    rises = measure_convert.crossings(time, record["preamp"], 0.0)
-    rises = rises[(rises > start) & (rises < done)]
-    if rises.size == 0 or measure_convert.value_at(time, record["preamp"], done - 0.5 * PERIOD) <= 0.0:
-        raise BlockError(f"{path}: no preamplifier crossing held to the end of the ramp at {volts} V")
-
     code = measure_convert.value_at(time, record["code"], done + CODE_READ_DELAY)
     if abs(code - round(code)) > 1e-6:
         raise BlockError(f"{path}: DOUT reads {code} after DONE")
+
+    # Latch kickback can lift the preamplifier output above zero early in
+    # the ramp, so the crossing is the last one before DONE. A ramp that
+    # timed out leaves the output below zero at its end, and then only the
+    # converter's own code is known.
+    rises = measure_convert.crossings(time, record["preamp"], 0.0)
+    rises = rises[(rises > start) & (rises < done)]
+    if rises.size == 0 or measure_convert.value_at(time, record["preamp"], done - 0.5 * PERIOD) <= 0.0:
+        return int(round(code)), None
     return int(round(code)), float((rises[-1] - start) / PERIOD)
 
 
 def midscale(folder):
     """Codes of the CAL_BYPASS conversions in midscale.dat, read as
-    bench/measure_convert.py reads the convert bench, and their gain error."""
+    bench/measure_convert.py reads the convert bench, and their gain error.
+    A conversion whose ramp timed out has no real-valued code, and the gain
+    error is then None."""
     path = folder / "midscale.dat"
     record = read_record(path)
     dones = measure_convert.crossings(record["time"], record["v(done)"], LOGIC_THRESHOLD)
@@ -414,7 +417,8 @@ def midscale(folder):
         "low_code_real": low_real,
         "high_code": high,
         "high_code_real": high_real,
-        "gain_pct": measure_convert.gain_error_pct(low_real, high_real, MIDSCALE_VOLTS[1], MIDSCALE_VOLTS[2]),
+        "gain_pct": None if None in (low_real, high_real)
+        else measure_convert.gain_error_pct(low_real, high_real, MIDSCALE_VOLTS[1], MIDSCALE_VOLTS[2]),
     }
 
 
@@ -426,7 +430,9 @@ def write(path, title, values):
     width = max(len(key) for key in values)
     lines = [f"# {title}"]
     for key, value in values.items():
-        if isinstance(value, float):
+        if value is None:
+            text = "none"
+        elif isinstance(value, float):
             text = f"{value:.7g}"
         else:
             text = str(value)

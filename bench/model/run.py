@@ -42,16 +42,20 @@ def agreement(model, transistor):
     result["model_midscale_code"] = model["midscale_code"]
     result["model_midscale_code_real"] = model["midscale_code_real"]
     result["agreement_lsb"] = float(abs(model["midscale_code"] - transistor["code"]))
-    difference = abs(model["midscale_code_real"] - transistor["code_real"])
-    if math.isfinite(difference):
-        result["agreement_real_lsb"] = float(difference)
+    if transistor["code_real"] is not None:
+        difference = abs(model["midscale_code_real"] - transistor["code_real"])
+        if math.isfinite(difference):
+            result["agreement_real_lsb"] = float(difference)
 
-    # Gain at the nominal code
+    # Gain at the nominal code, printed only where both ramps crossed, so
+    # that its row fails unmeasured otherwise
     for name in ("low_code", "low_code_real", "high_code", "high_code_real"):
-        result[name] = transistor[name]
-    result["gain_code12_pct"] = transistor["gain_pct"]
-    if model_gain is not None:
-        result["gain_gap_pct"] = transistor["gain_pct"] - model_gain
+        if transistor[name] is not None:
+            result[name] = transistor[name]
+    if transistor["gain_pct"] is not None:
+        result["gain_code12_pct"] = transistor["gain_pct"]
+        if model_gain is not None:
+            result["gain_gap_pct"] = transistor["gain_pct"] - model_gain
     return result
 
 
