@@ -15,7 +15,7 @@ through a 10 kOhm source, and is powered down between conversions. A
 fully differential active-RC integrator ramps a 0.5 V reference difference,
 and an auto-zeroed comparator stops a 32 MHz count when the ramp crosses the
 held input. The gain of such a converter follows the absolute RC product,
-which the kit's models spread by +24.5 % (ss_cold) and -22.1 % (ff_hot) at
+which the kit's models spread by +25.2 % (ss_cold) and -22.6 % (ff_hot) at
 a fixed capacitor code (trim bench, extracted core, RC at code 12). At each cold wake-up lumtick therefore runs the RC
 auto-calibration loop of a direct-conversion tuner baseband (M.-C. Kuo et
 al., "A 1.2 V 114 mW Dual-Band Direct-Conversion DVB-H Tuner in 0.13 um
@@ -57,17 +57,17 @@ its corner, run and netlist.
    * - Input range
      - 0.1 to 1.1 V against VLO = 0.1 V
    * - Gain error after trim
-     - -1.16 to +0.18 %FS at the three corners (limit +-2 %FS)
+     - -0.58 to +0.27 %FS at the three corners (limit +-2 %FS)
    * - INL, DNL (model)
-     - 0.083 LSB, 0.060 LSB
+     - 0.071 LSB, 0.060 LSB
    * - Enable to first valid code
-     - 33.3 us (limit 45 us)
+     - 33.4 us (limit 45 us)
    * - Supply current while converting
      - 0.346 mA at tt, both supplies
    * - Power-down current of VDDA
      - 0.168 uA at ff_hot
    * - Core area
-     - 449 x 235 um (integrator core, drawn)
+     - 515 x 235 um (integrator core, drawn)
 
 2. Ports
 ========
@@ -231,7 +231,7 @@ The table below gives every row of the specification with its worst value
 over the corners at which it is judged: tt (1.8 V, 25 C), ss_cold (1.62 V,
 -40 C, high resistance and capacitance) and ff_hot (1.98 V, 85 C, low
 resistance and capacitance). Every figure comes from ``signoff run`` inside
-.ci/run on commit d6578b7 in a fresh clone. "Extracted core" marks a
+.ci/run on commit f06ca8c in a fresh clone. "Extracted core" marks a
 bench that holds the drawn integrator core as its extracted layout
 (capacitance only), with the other blocks as schematics with junction areas
 and estimated wire loads. "Schematic" marks a bench without the core, and
@@ -248,7 +248,7 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - Netlist
    * - Gain error after trim, from conversions at 0.2 and 1.0 V (real-valued codes)
      - +-2 %FS
-     - -1.16 %FS (ss_cold -0.86, ff_hot +0.18)
+     - -0.58 %FS (ss_cold +0.27, ff_hot +0.21)
      - tt
      - extracted core
    * - Offset, 30 mismatch samples, 3 sigma about the mean
@@ -258,7 +258,7 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - schematic
    * - Enable to first valid code at mid-scale
      - at most 45 us
-     - 33.3 us (tt 33.0, ff_hot 32.6)
+     - 33.4 us (tt 33.1, ff_hot 32.6)
      - ss_cold
      - extracted core
    * - Supply current while converting, both supplies, logic as kit cells,
@@ -274,12 +274,12 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - extracted core
    * - INL over a full input ramp
      - at most 1 LSB (stretch 0.5)
-     - 0.083 LSB (tt 0.071, ss_cold 0.081)
+     - 0.071 LSB (tt 0.051, ss_cold 0.051)
      - ff_hot
      - model
    * - DNL over a full input ramp
      - at most 0.5 LSB
-     - 0.060 LSB (tt 0.053, ss_cold 0.054)
+     - 0.060 LSB (tt 0.056, ss_cold 0.060)
      - ff_hot
      - model
    * - Trim span each side of the centre RC
@@ -294,17 +294,17 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - extracted core
    * - Code error of trimmed conversions at 0.2, 0.6 and 1.0 V
      - at most 6 LSB
-     - 2.4 LSB (ss_cold 2.4, ff_hot 0.6)
+     - 1.4 LSB (ss_cold 0.6, ff_hot 0.6)
      - tt
      - extracted core
    * - Integrator phase margin, codes 0 and 31, integrating and in reset
      - at least 60 deg
-     - 70.7 deg
+     - 70.5 deg
      - ff_hot
      - extracted core
    * - CMFB phase margin
      - at least 45 deg
-     - 75.3 deg
+     - 75.8 deg
      - ff_hot
      - extracted core
    * - Preamplifier phase margin in auto-zero
@@ -314,7 +314,7 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - extracted core
    * - Start-up of integrator and preamplifier, from either rail and from power-down
      - at most 3 us
-     - 2.34 us
+     - 2.35 us
      - ss_cold
      - extracted core
    * - Model against transistors, code at mid-scale (CAL_BYPASS)
@@ -334,13 +334,13 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - routed layout
    * - Gain error before trim (CAL_BYPASS, code 12), printed
      - none
-     - +22.6 %FS, -22.7 %FS (tt -1.2)
+     - +24.0 %FS, -22.7 %FS (tt -0.6)
      - ss_cold, ff_hot
      - extracted core
    * - Warm wake-up with KEEP to a full-scale code (stretch)
      - at most 12 us
-     - 11.25 us (codes 253, 254 and 255)
-     - ff_hot
+     - 11.25 us (code 255 at every corner)
+     - tt
      - extracted core
 
 The project's own rows are given in the table below, from the same run.
@@ -354,15 +354,17 @@ The project's own rows are given in the table below, from the same run.
      - Result
      - Corner
      - Netlist
-   * - RC at code 31 of a low-RC part at -40 C
-     - at least 4.0 us
-     - 4.055 us
-     - ff_hot at -40 C
+   * - RC at code 31 of the lowest-RC parts, ss with low passives at
+       -40 C and 1.62 or 1.98 V (code-range configuration)
+     - at least 4.012 us
+     - 4.017 us (4.031 at 1.62 V)
+     - 1.98 V
      - extracted core
-   * - RC at code 0 of a high-RC part at 85 C
-     - at most 4.0 us
-     - 3.901 us
-     - ss_cold at 85 C
+   * - RC at code 0 of the highest-RC parts, ff or ss with high passives
+       at 85 C and 1.62 V (code-range configuration)
+     - at most 3.988 us
+     - 3.983 us (ss 3.945)
+     - ff
      - extracted core
    * - IBIAS current against the 10 uA reference, end of the wake phase
      - 0.95 to 1.05
@@ -381,17 +383,22 @@ The project's own rows are given in the table below, from the same run.
      - extracted core
    * - Landing window of the calibration with the offset term, low edge
      - at least -2 %
-     - -1.94 % (tt -1.58, ff_hot -0.98)
+     - -1.91 % (tt -1.61, ff_hot -0.99)
      - ss_cold
      - model
    * - Landing window of the calibration with the offset term, high edge
      - at most 2 %
-     - +1.63 % (tt +1.44, ss_cold +1.62)
-     - ff_hot
+     - +1.64 % (tt +1.45, ff_hot +1.62)
+     - ss_cold
      - model
+   * - Gain error at code 12 with CAL_BYPASS, transistors less model
+     - within +-0.1 %
+     - -0.023 % (tt -0.021, ff_hot -0.014)
+     - ss_cold
+     - model and extracted core
    * - Largest bank step, 30 MIM mismatch samples, 3 sigma (stretch)
      - at most 2 %
-     - 1.991 %
+     - 1.990 %
      - tt
      - extracted core
    * - Noise of an input-resistor segment against 4kTR
@@ -401,18 +408,18 @@ The project's own rows are given in the table below, from the same run.
      - kit model
    * - Decision noise as an rms gain term of the calibration (stretch)
      - at most 0.033 %
-     - 0.120 % (tt 0.096, ss_cold 0.061), missed
+     - 0.129 % (tt 0.105, ss_cold 0.073), missed
      - ff_hot
      - schematic comparator, extracted core
    * - Model INL over a full input ramp at 1.62 V and 85 C
      - at most 1 LSB
-     - 0.106 LSB (tt 0.070, ss 0.063)
+     - 0.094 LSB (tt 0.079, ss 0.065)
      - ff
      - model
    * - Model DNL over a full input ramp at 1.62 V and 85 C
      - at most 0.5 LSB
-     - 0.063 LSB (tt 0.060, ff 0.059)
-     - ss
+     - 0.059 LSB (tt 0.054, ss 0.052)
+     - ff
      - model
    * - OTA incremental gain at 0 V of output difference, start of the ramp
      - at least 256
@@ -431,7 +438,7 @@ The project's own rows are given in the table below, from the same run.
      - extracted core
    * - Code error of a trimmed conversion at 1.08 V (ideal code 250.9)
      - at most 6 LSB
-     - 2.88 LSB (code 248; ss_cold 249, ff_hot 251)
+     - 1.88 LSB (code 249; ss_cold 252, ff_hot 251)
      - tt
      - extracted core
 
@@ -488,12 +495,12 @@ agree with it within 1 LSB. The figures are given in the table below
      - ss_cold
      - ff_hot
    * - INL (limit 1 LSB)
+     - 0.051 LSB
+     - 0.051 LSB
      - 0.071 LSB
-     - 0.081 LSB
-     - 0.083 LSB
    * - DNL (limit 0.5 LSB)
-     - 0.053 LSB
-     - 0.054 LSB
+     - 0.056 LSB
+     - 0.060 LSB
      - 0.060 LSB
    * - Missing codes
      - 0
@@ -504,37 +511,41 @@ agree with it within 1 LSB. The figures are given in the table below
      - 2124, 1463
      - 1883, 1499
    * - Mid-scale code, transistors / model (CAL_BYPASS, code 12)
-     - 126 / 126
-     - 157 / 157
+     - 127 / 127
+     - 159 / 159
      - 99 / 99
    * - Mid-scale real-valued code, difference
-     - 0.013
-     - 0.003
-     - 0.068
+     - 0.017
+     - 0.006
+     - 0.069
+   * - Gain error at code 12, transistors less model (CAL_BYPASS)
+     - -0.021 %
+     - -0.023 %
+     - -0.014 %
    * - Landing code of the model's search
-     - 13
+     - 12
      - 3
      - 26
    * - Gain error after trim, model
-     - +0.96 %
-     - -0.82 %
-     - +0.23 %
+     - -0.56 %
+     - +0.30 %
+     - +0.26 %
    * - Code at 1.08 V, model (real-valued)
-     - 253.57
-     - 249.36
-     - 251.52
+     - 249.77
+     - 252.17
+     - 251.60
    * - RC sweep of the landing window
-     - -2.04 to +2.12 %
+     - -2.08 to +2.17 %
      - -2.56 to +2.69 %
      - -1.61 to +1.66 %
    * - Landing window, search alone
-     - -1.09 to +0.96 %
-     - -1.45 to +1.13 %
-     - -0.50 to +1.14 %
+     - -1.12 to +0.97 %
+     - -1.43 to +1.16 %
+     - -0.51 to +1.13 %
    * - Landing window with the offset term (project rows)
-     - -1.58 to +1.44 %
-     - -1.94 to +1.62 %
-     - -0.98 to +1.63 %
+     - -1.61 to +1.45 %
+     - -1.91 to +1.64 %
+     - -0.99 to +1.62 %
 
 At 1.62 V and 85 C the model reads the figures in the table below (same
 bench and run, each process corner with its own passives).
@@ -547,9 +558,9 @@ bench and run, each process corner with its own passives).
      - ss
      - ff
    * - INL, DNL
-     - 0.070, 0.060 LSB
-     - 0.063, 0.063 LSB
-     - 0.106, 0.059 LSB
+     - 0.079, 0.054 LSB
+     - 0.065, 0.052 LSB
+     - 0.094, 0.059 LSB
    * - OTA incremental gain at 0 and 1 V of output difference
      - 1951, 931
      - 2065, 1020
@@ -562,11 +573,11 @@ the 1/16 LSB resolution of the ramp and that bow. The convert bench at tt,
 1.62 V and 85 C read 251 at 1.08 V, where the model read 251.85 (design
 notes, section 17).
 
-At tt the model's search lands at code 13 where the transistors land at
-12. On the convert bench the calibration ramp at code 13 crosses 129.525
-clock periods after its start, 0.025 periods past the last kept crossing,
-so the part sits on the edge between the two codes, and both results lie
-in the window. The window sweeps every RC of the corner by one code step
+The model's search lands on the same codes as the transistors at the
+three corners, with gains after trim 0.02 to 0.04 % above the convert
+bench's, and at code 12 the model bench's own transistor conversions read
+0.014 to 0.023 % below the model (project row model_gain_gap). The window
+sweeps every RC of the corner by one code step
 either side of the corner's own, at the step of its landing code, so that
 it holds every landing position that a part near the corner can reach. It
 never goes past the kit's RC extremes, RC at code 12 of 2.854 us (low
@@ -661,30 +672,37 @@ comparator, extracted integrator core, same run).
      - 281
    * - Integrator resistors and OTA over 128 periods
      - 207
-     - 197
-     - 234
+     - 196
+     - 233
+   * - Integrator in reset, auto-zero opening to release (2.5 periods)
+     - 205
+     - 194
+     - 230
    * - Sum of squares
-     - 481
-     - 307
-     - 602
+     - 523
+     - 363
+     - 644
    * - Gain term of the calibration, rms
-     - 0.096 %
-     - 0.061 %
-     - 0.120 %
+     - 0.105 %
+     - 0.073 %
+     - 0.129 %
    * - Single conversion, rms
-     - 0.12 LSB
-     - 0.08 LSB
-     - 0.15 LSB
+     - 0.13 LSB
+     - 0.09 LSB
+     - 0.16 LSB
 
 The charge that the auto-zero freezes on the preamplifier inputs
 dominates. It reaches the converter input through Cr (the held difference
 reaches those inputs through 2a Cc/Ctot with the swap, which equals
 Cr/Ctot), and the bench checks the coupling with the swap against a step
 of the ramp plates (0.486 and 0.487 at tt). The total is two to four times
-the 0.15 mV of the design budget (lumtick design budgets, section 2). It
-gives a random gain term of 0.061 to 0.120 % rms in the calibration, or
-0.18 to 0.36 % at 3 sigma, which the landing window of section 5 does not
-yet include, and 0.08 to 0.15 LSB rms on a single conversion. This is an
+the 0.15 mV of the design budget (lumtick design budgets, section 2). The
+integrator's own noise in reset, from the auto-zero opening to the
+release, is frozen onto the banks at the release and reaches the decision
+as the ramp's own noise does. The total gives a random gain term of 0.073
+to 0.129 % rms in the calibration, or 0.22 to 0.39 % at 3 sigma, which the
+landing window of section 5 does not yet include, and 0.09 to 0.16 LSB rms
+on a single conversion. This is an
 open item of this release (signoff/pending, decision_noise). The poly
 resistors do make their thermal noise in .noise (ratio to 4kTR of 1.00 at
 every corner).
@@ -694,13 +712,15 @@ every corner).
 
 The integrator core (OTA, CMFB, input and reset resistors, Rz and Cc, both
 MIM banks) is drawn by one klayout.db script, layout/lt_core.py, on the
-kit's layers. It measures 449 x 235 um (105,332 um2) and adds 4.36 pF of
+kit's layers. It measures 515 x 235 um (120,811 um2) and adds 4.42 pF of
 wiring capacitance in all. The 132 MIM units of both banks form one 13 x 11
 common-centroid array with a dummy ring, in which the p and n banks and
 every bit share one centroid. The input pair and the other pairs are
 interdigitated AABBBBAA with shorted dummies, and the input and sense
 resistors are straight strips in n p p n groups with dummies, so that both
-chains of each pair share one centroid. The CMFB diodes are drawn in the
+chains of each pair share one centroid. The input resistors are 2 um wide
+(16 strips a side), so that the poly width that the MOS corner carries
+moves them by 0.55 % rather than 1.1 %. The CMFB diodes are drawn in the
 finger width of the OTA loads that they mirror, because the kit bins its
 MOS models by finger width. The core's own
 configuration (signoff/lumtick_core.toml) requires zero DRC errors, an LVS
@@ -714,12 +734,14 @@ match and the trim span on the extracted netlist, and the same CI run ended in S
 Every row of section 4 comes from one configuration of kind models,
 signoff/lumtick.toml, which ``signoff run`` judges at the three corners.
 The drawn core has its own configuration of kind analog,
-signoff/lumtick_core.toml, with DRC, LVS and its trim span. CI
-(``.ci/run``) builds everything from source and runs both whole. Only a
-final line of SIGNOFF PASS is signed off. The benches are listed in the
-table below with their CPU time in the CI run of commit d6578b7 (command
-benches add up the CPU time of their decks, plain decks give the time of
-each run's own folder).
+signoff/lumtick_core.toml, with DRC, LVS and its trim span, and the code
+range has one of kind models, signoff/lumtick_reach.toml, which runs the
+trim bench alone at the kit's four extreme-RC parts. CI (``.ci/run``)
+builds everything from source and runs all three whole. Only a final line
+of SIGNOFF PASS is signed off. The benches are listed in the table below
+with their CPU time in the CI run of commit f06ca8c (command benches add
+up the CPU time of their decks, plain decks give the time of each run's
+own folder).
 
 .. list-table::
    :header-rows: 1
@@ -731,55 +753,52 @@ each run's own folder).
    * - convert
      - two decks side by side, sequencer in d_cosim: a cold wake-up with its search, trimmed conversions at 0.2, 0.6, 1.0 and 1.08 V and a KEEP wake-up; a CAL_BYPASS wake-up with conversions at 0.6 (twice), 0.2 and 1.0 V
      - 3 corners
-     - 158.7
+     - 144.2
+   * - model
+     - five block decks (two at a time), CAL_BYPASS conversions at 0.6, 0.2 and 1.0 V on transistors, and the Icarus model
+     - 3 corners
+     - 48.6
    * - current
      - the first 64 periods of a conversion, sequencer as 237 kit cells
      - tt
-     - 22.7
-   * - model
-     - four block decks (two at a time), the Icarus model and one transistor conversion at mid-scale
-     - 3 corners
-     - 20.2
+     - 24.0
    * - model_hot
-     - the same without the transistor conversion
+     - the same without the transistor conversions
      - 3 corners at 1.62 V and 85 C
-     - 11.2
+     - 6.0
    * - startup
      - three starts of integrator and preamplifier
      - 3 corners
-     - 12.3
+     - 8.5
    * - powerdown
      - transient with EN low
      - 3 corners
-     - 12.1
+     - 13.7
    * - flow
      - OpenROAD flow of the sequencer
      - once
-     - 6.8
+     - 3.7
    * - offset
      - comparator and sampler with a bench ramp, to the first decision
      - 30 samples
-     - 8.2
+     - 7.8
    * - bankstep
      - bank capacitance at 32 codes
      - 30 samples
-     - 2.3
+     - 1.0
    * - trim, opbias, noise, stability
      - short transient, DC, AC and .noise runs
-     - 3 corners (trim 5)
-     - 23.2
+     - 3 corners, and trim at the 4 extreme parts
+     - 24.8
    * - logic
      - nine Icarus testbenches around the model
      - once
      - 0.1
 
-The whole run took 3,554 s of wall time on 8 cores and 285 CPU minutes of
-tools, as printed by ``.ci/run``, of which the planted faults took 475 s
-of wall time. The machine ran the previous release's benches about 1.8
-times slower than the machine of an earlier run of 184 CPU minutes, so the
-same work is about 150 CPU minutes at that speed. The budget of 140 CPU
-minutes and the 30-minute aim of CI are missed, and a machine with 2 cores
-is estimated at about 143 minutes at this speed and 80 at the faster one
+The whole run took 3,624 s of wall time on 8 cores and 301 CPU minutes of
+tools, as printed by ``.ci/run``, of which the planted faults took 940 s
+of wall time. The budget of 140 CPU minutes and the 30-minute aim of CI
+are missed, and a machine with 2 cores is estimated at about 150 minutes
 (signoff/pending).
 
 The sequencer is checked by nine self-checking Icarus testbenches around
@@ -804,7 +823,7 @@ Four planted faults are applied to a copy of the project in every
      - the gates of the OTA's output-stage sinks drawn to their drains, so
        the OTA still biases with an incremental gain of 32 to 37 at the
        balance and 0.06 to 1.8 at 1 V of output difference
-     - the model's INL (24.3, 57.5 and 10.4 LSB at tt, ss_cold and ff_hot)
+     - the model's INL (23.6, 56.3 and 10.4 LSB at tt, ss_cold and ff_hot)
    * - layout_bank_plates_on_wrong_track
      - a bank plate strap drawn on the wrong track, shorting vgp and vgn
      - LVS of the core
@@ -962,9 +981,9 @@ The references are loaded while EN is high, mostly by the VCM divider
 (about 98 kOhm from VREFP to VREFN) and the integrator's input resistors.
 The table below gives the charge that each pin's source delivers into the
 IP over a cold wake-up (EN to the first code, 33 us) and over one
-conversion at 1.0 V that follows one at 0.2 V (DONE to DONE, 8.31 us at tt
-and ss_cold, 8.41 us at ff_hot), from the convert bench of the CI run of
-commit d6578b7 (extracted core). A negative charge flows out of the IP into
+conversion at 1.0 V that follows one at 0.2 V (DONE to DONE, 8.34 us at tt
+and 8.41 us at ss_cold and ff_hot), from the convert bench of the CI run of
+commit f06ca8c (extracted core). A negative charge flows out of the IP into
 the source.
 
 .. list-table::
@@ -974,11 +993,11 @@ the source.
      - Cold wake-up, tt (ss_cold, ff_hot)
      - One conversion, tt (ss_cold, ff_hot)
    * - VREFP
-     - 182.6 pC (167.1, 202.7)
-     - 46.0 pC (41.7, 52.2), 5.5 uA at tt
+     - 183.3 pC (167.8, 202.9)
+     - 46.2 pC (42.1, 52.2), 5.5 uA at tt
    * - VREFN
-     - -181.6 pC (-165.7, -201.8)
-     - -46.0 pC (-41.6, -52.2)
+     - -181.9 pC (-166.0, -201.6)
+     - -46.1 pC (-42.0, -52.2)
    * - VMID
      - -0.28 pC (-0.08, +0.17)
      - 0.00 pC

@@ -961,8 +961,8 @@ bench also checks that one input-resistor segment shows 4kTR in .noise,
 and it does (ratio 1.00 at every corner).
 
 The terms are given in the table below, in uV rms at the converter input
-(``signoff sim signoff/lumtick.toml noise`` at each corner, schematic
-sampler and comparator, extracted integrator core).
+(noise bench in the CI run of commit f06ca8c, schematic sampler and
+comparator, extracted integrator core with 2 um input resistors).
 
 .. list-table::
    :header-rows: 1
@@ -974,10 +974,10 @@ sampler and comparator, extracted integrator core).
    * - Hold kT/C (2 x 2 pF, 10 kOhm source)
      - 65
      - 52
-     - 76
+     - 75
    * - Frozen charge of the preamplifier inputs, sampler in hold
      - 370
-     - 157
+     - 156
      - 472
    * - Preamplifier while comparing, auto-zero returns open
      - 218
@@ -985,20 +985,24 @@ sampler and comparator, extracted integrator core).
      - 281
    * - Integrator (resistors and OTA) over 128 periods
      - 207
-     - 197
-     - 234
+     - 196
+     - 233
+   * - Integrator in reset, auto-zero opening to release (section 19.5)
+     - 205
+     - 194
+     - 230
    * - Sum of squares
-     - 481
-     - 307
-     - 602
+     - 523
+     - 363
+     - 644
    * - Gain term of the calibration, rms
-     - 0.096 %
-     - 0.061 %
-     - 0.120 %
+     - 0.105 %
+     - 0.073 %
+     - 0.129 %
    * - Single conversion, rms
-     - 0.12 LSB
-     - 0.08 LSB
-     - 0.15 LSB
+     - 0.13 LSB
+     - 0.09 LSB
+     - 0.16 LSB
 
 The budget missed the preamplifier's own noise. In auto-zero each
 preamplifier half is a diode-connected input device, so its inputs carry
@@ -2063,3 +2067,36 @@ is judged.
      - -0.57 %
      - 1.4 LSB
      - 0.88 LSB
+
+19.8 Planted OTA fault voided the model bench
+---------------------------------------------
+
+The first CI run of this release ended in SIGNOFF FAIL, because the planted
+OTA fault was no longer caught. With the OTA's sinks diode-connected, the
+ramp clips below 1 V of output difference, so the new 1.0 V conversion of
+the model bench's CAL_BYPASS deck never crossed at tt and ss_cold. The
+bench stopped on that record, so it printed no INL, and a bench that stops
+does not count as a catch. A transistor ramp that times out now gives the
+converter's own code (255) and no real-valued code. The model's rows still
+print, and the gain and gap rows then fail unmeasured, as every row without
+a value does. The record of that fault run at tt reads codes 136, 27 and
+255 at 0.6, 0.2 and 1.0 V.
+
+19.9 Result
+-----------
+
+The CI run of commit f06ca8c in a fresh clone with an empty HOME ended in
+SIGNOFF PASS for all three configurations, in 3,624 s on 8 cores with 301
+CPU minutes of tools. Its figures of every row equal those of the first CI
+run of commit d91be5b, whose only failure was the fault of section 19.8.
+The convert bench landed at codes 12, 3 and 26 with gains after trim of
+-0.58, +0.27 and +0.21 % (before: -1.16, -0.86 and +0.18 %, CI run of
+commit d6578b7), and the model's search landed on the same three codes,
+0.02 to 0.04 % above. RC at code 12 moved with the centring of the code
+range, to 3.974 us at tt (3.951 before). The reach rows read 4.017 us at
+code 31 (ss, low passives, 1.98 V, -40 C) and 3.983 us at code 0 (ff,
+high passives, 1.62 V, 85 C), and the code-range configuration's trim runs
+took 4.5 CPU minutes. The model bench's transistor conversions at 0.2 and
+1.0 V cost about 18 CPU minutes over the three corners and 10 more in the
+planted OTA fault's copy, so the CI budget stays open in signoff/pending.
+`make crossings` and `make mismatch` were not run on this circuit.
