@@ -361,3 +361,4 @@ def test_agreement_with_a_timed_out_transistor_ramp():
     assert result["high_code"] == 255 and result["agreement_lsb"] == 0.0
     result = model_bench.agreement(MODEL, dict(TRANSISTOR, code=255, code_real=None))
     assert result["agreement_lsb"] == 129.0 and "agreement_real_lsb" not in result
+    assert "midscale_code_real" not in result and None not in result.values()

@@ -47,16 +47,14 @@ def agreement(model, transistor):
         if math.isfinite(difference):
             result["agreement_real_lsb"] = float(difference)
 
-    # Gain at the nominal code, printed only where both ramps crossed, so
-    # that its row fails unmeasured otherwise
+    # Gain at the nominal code, only where both ramps crossed, so that its
+    # row fails unmeasured otherwise
     for name in ("low_code", "low_code_real", "high_code", "high_code_real"):
-        if transistor[name] is not None:
-            result[name] = transistor[name]
-    if transistor["gain_pct"] is not None:
-        result["gain_code12_pct"] = transistor["gain_pct"]
-        if model_gain is not None:
-            result["gain_gap_pct"] = transistor["gain_pct"] - model_gain
-    return result
+        result[name] = transistor[name]
+    result["gain_code12_pct"] = transistor["gain_pct"]
+    if transistor["gain_pct"] is not None and model_gain is not None:
+        result["gain_gap_pct"] = transistor["gain_pct"] - model_gain
+    return {name: value for name, value in result.items() if value is not None}
 
 
 def main(argv):
