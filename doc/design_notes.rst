@@ -2047,7 +2047,14 @@ the end code grows past one code step) of 1.17 % for the lowest-RC part,
 against 0.32 % on the old core, and 1.74 % for the highest-RC part (1.77 %
 before). At the highest-RC part the model's landing window reads -2.03 %
 at its low edge with the offset term, as before the change, where no row
-is judged.
+is judged. The model's own search lands on the same end codes with +0.63 %
+and -0.52 % after trim, 0.01 % and 0.05 % above the convert bench, and
+its gap at code 12 reads -0.003 % and -0.021 %. The short benches at the
+new crossing (ss, low passives, 1.98 V, -40 C, schematic blocks with the
+extracted core) read a trim span of 30.58 % and step of 1.975 %, phase
+margins of 82.9, 83.8 and 95.3 degrees, a start-up of 1.44 us, an IBIAS
+ratio of 0.998 with 1.18 V of headroom and a power-down current of
+1.9 nA. The rest of `make crossings` was not run on this circuit.
 
 .. list-table::
    :header-rows: 1
