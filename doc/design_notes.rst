@@ -2087,7 +2087,11 @@ does not count as a catch. A transistor ramp that times out now gives the
 converter's own code (255) and no real-valued code. The model's rows still
 print, and the gain and gap rows then fail unmeasured, as every row without
 a value does. The record of that fault run at tt reads codes 136, 27 and
-255 at 0.6, 0.2 and 1.0 V.
+255 at 0.6, 0.2 and 1.0 V. A model bench run of the fast high-RC part,
+started beside the first CI run, passed the bench's old 20-minute time-out
+on the loaded machine, because the CAL_BYPASS deck now runs about 11
+minutes alone. The time-out is now 30 minutes, and the CI runs' longest
+model run took 20.9 minutes.
 
 19.9 Result
 -----------
