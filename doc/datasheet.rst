@@ -59,7 +59,8 @@ its corner, run and netlist.
    * - Gain error after trim
      - -0.58 to +0.27 %FS at the three corners (limit +-2 %FS)
    * - INL, DNL (model)
-     - 0.071 LSB, 0.060 LSB
+     - 0.071 LSB (model, without the comparator path's bow of up to
+       0.25 LSB), 0.060 LSB
    * - Enable to first valid code
      - 33.4 us (limit 45 us)
    * - Supply current while converting
@@ -274,7 +275,8 @@ and estimated wire loads. "Schematic" marks a bench without the core, and
      - extracted core
    * - INL over a full input ramp
      - at most 1 LSB (stretch 0.5)
-     - 0.071 LSB (tt 0.051, ss_cold 0.051)
+     - 0.071 LSB (tt 0.051, ss_cold 0.051), model, without the
+       comparator path's bow of up to 0.25 LSB
      - ff_hot
      - model
    * - DNL over a full input ramp
@@ -413,7 +415,8 @@ The project's own rows are given in the table below, from the same run.
      - schematic comparator, extracted core
    * - Model INL over a full input ramp at 1.62 V and 85 C
      - at most 1 LSB
-     - 0.094 LSB (tt 0.079, ss 0.065)
+     - 0.094 LSB (tt 0.079, ss 0.065), model, without the comparator
+       path's bow, which was not read at 1.62 V and 85 C
      - ff
      - model
    * - Model DNL over a full input ramp at 1.62 V and 85 C
@@ -494,7 +497,7 @@ agree with it within 1 LSB. The figures are given in the table below
      - tt
      - ss_cold
      - ff_hot
-   * - INL (limit 1 LSB)
+   * - INL (limit 1 LSB), model without the comparator path's bow
      - 0.051 LSB
      - 0.051 LSB
      - 0.071 LSB
@@ -557,7 +560,7 @@ bench and run, each process corner with its own passives).
      - tt
      - ss
      - ff
-   * - INL, DNL
+   * - INL (model without the comparator path's bow), DNL
      - 0.079, 0.054 LSB
      - 0.065, 0.052 LSB
      - 0.094, 0.059 LSB
@@ -568,10 +571,15 @@ bench and run, each process corner with its own passives).
 
 A constant incremental gain A bows the transfer curve by about 64/A LSB
 after an end-point fit, so the project's rows hold the gain at both ends of
-the full-scale ramp to at least 256, a bow of 0.25 LSB. The INL is mostly
-the 1/16 LSB resolution of the ramp and that bow. The convert bench at tt,
-1.62 V and 85 C read 251 at 1.08 V, where the model read 251.85 (design
-notes, section 17).
+the full-scale ramp to at least 256, a bow of 0.25 LSB. The model's INL is
+mostly the 1/16 LSB resolution of the ramp and that bow. The model leaves
+out the bow of the comparator path, whose hold pedestal grows faster than
+the input, so the converter's INL exceeds the model's by up to that bow,
+-0.25 LSB at mid-scale at ff_hot (-0.063 LSB at tt, -0.001 LSB at
+ss_cold; model bench, design notes, section 13.2, on the same sampler
+and comparator). That bow was not read at 1.62 V and 85 C. The convert
+bench at tt, 1.62 V and 85 C read 251 at 1.08 V, where the model read
+251.85 (design notes, section 17).
 
 The model's search lands on the same codes as the transistors at the
 three corners, with gains after trim 0.02 to 0.04 % above the convert

@@ -465,3 +465,23 @@ others changed benches, the model bench and the configurations.
        gap in gain at code 12, which the three terms of design notes,
        section 19.6 account for.
      - model bench, row model_gain_gap at every corner
+
+8. Finding on the documented INL
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The documents gave the model's INL as the converter's. The model
+       leaves out the comparator path's bow, -0.25 LSB at mid-scale at
+       ff_hot.
+     - minor
+     - INL figures marked as the model's, without that bow.
+     - datasheet and README

@@ -33,9 +33,9 @@ The table below gives each row of the specification, and the project's own rows,
 | Enable to first valid code at mid-scale | at most 45 us | 33.4 us | ss_cold | extracted core | met |
 | Supply current while converting, logic included (first 64 periods of a conversion at mid-scale) | at most 0.75 mA | 0.346 mA | tt | extracted core | met |
 | Power-down current of VDDA | at most 1 uA | 0.168 uA | ff_hot | extracted core | met |
-| INL over a full input ramp | at most 1 LSB (stretch 0.5) | 0.071 LSB (tt 0.051, ss_cold 0.051) | ff_hot | model | met |
+| INL over a full input ramp | at most 1 LSB (stretch 0.5) | 0.071 LSB (tt 0.051, ss_cold 0.051), model without the comparator path's bow of up to 0.25 LSB | ff_hot | model | met |
 | DNL over a full input ramp | at most 0.5 LSB | 0.060 LSB | ff_hot | model | met |
-| INL at 1.62 V, 85 C (project row) | at most 1 LSB | 0.094 LSB | ff | model | met |
+| INL at 1.62 V, 85 C (project row) | at most 1 LSB | 0.094 LSB, model without the comparator path's bow (not read at 1.62 V, 85 C) | ff | model | met |
 | DNL at 1.62 V, 85 C (project row) | at most 0.5 LSB | 0.059 LSB | ff | model | met |
 | OTA incremental gain at 0 and 1 V of output difference (project rows) | at least 256 | 1883 and 1463 | ff_hot, ss_cold | extracted core | met |
 | The same at 1.62 V, 85 C (project rows) | at least 256 | 1729 and 795 | ff | extracted core | met |
@@ -79,7 +79,7 @@ The drawn core measures 515 x 235 um (120,811 um2) and adds 4.42 pF of wiring ca
 
 Six mismatch samples of the whole converter at tt (`make mismatch`, extracted core) read -1.03 to +1.15 % after trim on an earlier circuit, before the model's changes, the CMFB finger change and the low-code threshold change, and were not rerun for this release (design notes, section 10). The kit's simulated MIM mismatch is six times smaller than the figure that the design budgets used, so the bank-step row reads 1.991 %, while the budget's figure gives about 2.07 % at 3 sigma (design notes, section 8.5).
 
-The short benches and the model bench were also run at sixteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9) on the core with 1 um input resistors. INL and DNL held at every crossing, at worst 0.106 and 0.063 LSB, and the OTA kept an incremental gain of at least 686 at 1 V of output difference. The landing window's low edge read -2.10 % and -2.03 % at the two high-RC parts at 85 C and 1.62 V (slow and fast MOS), past -2 %, where no row is judged. `make crossings` was not rerun on the 2 um core, whose crossings now include ss with low passives at 1.98 V and -40 C. The model bench at the fast high-RC part on the new core reads -2.03 % again.
+The short benches and the model bench were also run at sixteen crossed corners of the specification's ranges (`make crossings`, design notes, section 9) on the core with 1 um input resistors. The model's INL and DNL held at every crossing, at worst 0.106 and 0.063 LSB (without the comparator path's bow), and the OTA kept an incremental gain of at least 686 at 1 V of output difference. The landing window's low edge read -2.10 % and -2.03 % at the two high-RC parts at 85 C and 1.62 V (slow and fast MOS), past -2 %, where no row is judged. `make crossings` was not rerun on the 2 um core, whose crossings now include ss with low passives at 1.98 V and -40 C. The model bench at the fast high-RC part on the new core reads -2.03 % again.
 
 Open items are listed with their reasons in `signoff/pending`, which CI prints.
 
