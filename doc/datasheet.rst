@@ -416,7 +416,7 @@ The project's own rows are given in the table below, from the same run.
    * - Model INL over a full input ramp at 1.62 V and 85 C
      - at most 1 LSB
      - 0.094 LSB (tt 0.079, ss 0.065), model, without the comparator
-       path's bow, which was not read at 1.62 V and 85 C
+       path's bow of up to 0.19 LSB at 1.62 V and 85 C
      - ff
      - model
    * - Model DNL over a full input ramp at 1.62 V and 85 C
@@ -575,11 +575,12 @@ the full-scale ramp to at least 256, a bow of 0.25 LSB. The model's INL is
 mostly the 1/16 LSB resolution of the ramp and that bow. The model leaves
 out the bow of the comparator path, whose hold pedestal grows faster than
 the input, so the converter's INL exceeds the model's by up to that bow,
--0.25 LSB at mid-scale at ff_hot (-0.063 LSB at tt, -0.001 LSB at
-ss_cold; model bench, design notes, section 13.2, on the same sampler
-and comparator). That bow was not read at 1.62 V and 85 C. The convert
-bench at tt, 1.62 V and 85 C read 251 at 1.08 V, where the model read
-251.85 (design notes, section 17).
+-0.250 LSB at mid-scale at ff_hot (-0.063 LSB at tt, -0.001 LSB at
+ss_cold), and -0.187, -0.125 and -0.062 LSB at ff, tt and ss at 1.62 V and
+85 C (the model bench's coupling_bow, a held difference in volts, over
+3.906 mV, in the CI run of commit 8ac1fd5, whose circuit and benches are
+those of commit f06ca8c). The convert bench at tt, 1.62 V and 85 C read
+251 at 1.08 V, where the model read 251.85 (design notes, section 17).
 
 The model's search lands on the same codes as the transistors at the
 three corners, with gains after trim 0.02 to 0.04 % above the convert

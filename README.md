@@ -35,7 +35,7 @@ The table below gives each row of the specification, and the project's own rows,
 | Power-down current of VDDA | at most 1 uA | 0.168 uA | ff_hot | extracted core | met |
 | INL over a full input ramp | at most 1 LSB (stretch 0.5) | 0.071 LSB (tt 0.051, ss_cold 0.051), model without the comparator path's bow of up to 0.25 LSB | ff_hot | model | met |
 | DNL over a full input ramp | at most 0.5 LSB | 0.060 LSB | ff_hot | model | met |
-| INL at 1.62 V, 85 C (project row) | at most 1 LSB | 0.094 LSB, model without the comparator path's bow (not read at 1.62 V, 85 C) | ff | model | met |
+| INL at 1.62 V, 85 C (project row) | at most 1 LSB | 0.094 LSB, model without the comparator path's bow of up to 0.19 LSB at 1.62 V, 85 C | ff | model | met |
 | DNL at 1.62 V, 85 C (project row) | at most 0.5 LSB | 0.059 LSB | ff | model | met |
 | OTA incremental gain at 0 and 1 V of output difference (project rows) | at least 256 | 1883 and 1463 | ff_hot, ss_cold | extracted core | met |
 | The same at 1.62 V, 85 C (project rows) | at least 256 | 1729 and 795 | ff | extracted core | met |
