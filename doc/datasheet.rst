@@ -59,8 +59,8 @@ its corner, run and netlist.
    * - Gain error after trim
      - -0.58 to +0.27 %FS at the three corners (limit +-2 %FS)
    * - INL, DNL (model)
-     - 0.071 LSB (model, without the comparator path's bow of up to
-       0.25 LSB), 0.060 LSB
+     - 0.071 LSB (without the comparator path's bow of up to 0.25 LSB),
+       0.060 LSB
    * - Enable to first valid code
      - 33.4 us (limit 45 us)
    * - Supply current while converting
@@ -577,10 +577,11 @@ out the bow of the comparator path, whose hold pedestal grows faster than
 the input, so the converter's INL exceeds the model's by up to that bow,
 -0.250 LSB at mid-scale at ff_hot (-0.063 LSB at tt, -0.001 LSB at
 ss_cold), and -0.187, -0.125 and -0.062 LSB at ff, tt and ss at 1.62 V and
-85 C (the model bench's coupling_bow, a held difference in volts, over
-3.906 mV, in the CI run of commit 8ac1fd5, whose circuit and benches are
-those of commit f06ca8c). The convert bench at tt, 1.62 V and 85 C read
-251 at 1.08 V, where the model read 251.85 (design notes, section 17).
+85 C (the model bench's coupling_bow, which it prints in volts of held
+difference, here divided by the LSB of 3.906 mV, in the CI run of commit
+8ac1fd5, whose circuit and benches are those of commit f06ca8c). The
+convert bench at tt, 1.62 V and 85 C read 251 at 1.08 V, where the model
+read 251.85 (design notes, section 17).
 
 The model's search lands on the same codes as the transistors at the
 three corners, with gains after trim 0.02 to 0.04 % above the convert
