@@ -578,8 +578,9 @@ the input, so the converter's INL exceeds the model's by up to that bow,
 -0.250 LSB at mid-scale at ff_hot (-0.063 LSB at tt, -0.001 LSB at
 ss_cold), and -0.187, -0.125 and -0.062 LSB at ff, tt and ss at 1.62 V and
 85 C (the model bench's coupling_bow, which it prints in volts of held
-difference, here divided by the LSB of 3.906 mV, in the CI run of commit
-8ac1fd5, whose circuit and benches are those of commit f06ca8c). The
+difference, here divided by the LSB of 3.906 mV, in the CI runs of
+commits 8ac1fd5 and 567c878, whose circuit and benches are those of
+commit f06ca8c). The
 convert bench at tt, 1.62 V and 85 C read 251 at 1.08 V, where the model
 read 251.85 (design notes, section 17).
 
@@ -749,9 +750,9 @@ range has one of kind models, signoff/lumtick_reach.toml, which runs the
 trim bench alone at the kit's four extreme-RC parts. CI (``.ci/run``)
 builds everything from source and runs all three whole. Only a final line
 of SIGNOFF PASS is signed off. The benches are listed in the table below
-with their CPU time in the CI run of commit f06ca8c (command benches add
-up the CPU time of their decks, plain decks give the time of each run's
-own folder).
+with their CPU time in the CI run of commit 567c878, whose circuit and
+benches are those of commit f06ca8c (command benches add up the CPU time
+of their decks, plain decks give the time of each run's own folder).
 
 .. list-table::
    :header-rows: 1
@@ -763,35 +764,35 @@ own folder).
    * - convert
      - two decks side by side, sequencer in d_cosim: a cold wake-up with its search, trimmed conversions at 0.2, 0.6, 1.0 and 1.08 V and a KEEP wake-up; a CAL_BYPASS wake-up with conversions at 0.6 (twice), 0.2 and 1.0 V
      - 3 corners
-     - 144.2
+     - 119.6
    * - model
      - five block decks (two at a time), CAL_BYPASS conversions at 0.6, 0.2 and 1.0 V on transistors, and the Icarus model
      - 3 corners
-     - 48.6
+     - 36.3
    * - current
      - the first 64 periods of a conversion, sequencer as 237 kit cells
      - tt
-     - 24.0
+     - 18.2
    * - model_hot
      - the same without the transistor conversions
      - 3 corners at 1.62 V and 85 C
-     - 6.0
+     - 6.7
    * - startup
      - three starts of integrator and preamplifier
      - 3 corners
-     - 8.5
+     - 7.4
    * - powerdown
      - transient with EN low
      - 3 corners
-     - 13.7
+     - 17.8
    * - flow
      - OpenROAD flow of the sequencer
      - once
-     - 3.7
+     - 3.9
    * - offset
      - comparator and sampler with a bench ramp, to the first decision
      - 30 samples
-     - 7.8
+     - 6.7
    * - bankstep
      - bank capacitance at 32 codes
      - 30 samples
@@ -799,17 +800,18 @@ own folder).
    * - trim, opbias, noise, stability
      - short transient, DC, AC and .noise runs
      - 3 corners, and trim at the 4 extreme parts
-     - 24.8
+     - 18.7
    * - logic
      - nine Icarus testbenches around the model
      - once
      - 0.1
 
-The whole run took 3,624 s of wall time on 8 cores and 301 CPU minutes of
-tools, as printed by ``.ci/run``, of which the planted faults took 940 s
-of wall time. The budget of 140 CPU minutes and the 30-minute aim of CI
-are missed, and a machine with 2 cores is estimated at about 150 minutes
-(signoff/pending).
+The whole run took 3,363 s of wall time on 8 cores and 262 CPU minutes of
+tools, as printed by ``.ci/run``, of which the planted faults took 1,089 s
+of wall time. The CI run of commit f06ca8c took 3,624 s and 301 CPU
+minutes on the same circuit and benches, in a slower run. The budget
+of 140 CPU minutes and the 30-minute aim of CI are missed, and a machine
+with 2 cores is estimated at about 131 to 150 minutes (signoff/pending).
 
 The sequencer is checked by nine self-checking Icarus testbenches around
 the real-number model with typed-in design values (the logic bench), on

@@ -163,31 +163,31 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`.
 
-CI runs `make test` from `.ci/run`. For commit f06ca8c it took 3,624 s of wall time on 8 cores in a fresh clone with an empty HOME, with 301 CPU minutes of tools (printed by `.ci/run`), and ended in SIGNOFF PASS for all three configurations. The budget of this release is 140 CPU minutes and 30 minutes on 8 cores, and both are missed (signoff/pending, ci_cpu_time). This release adds about 30 CPU minutes to the previous one's 285: the model bench's transistor conversions at 0.2 and 1.0 V (about 18 minutes, and 10 more in the planted OTA fault's copy) and the code-range configuration (4.5 minutes). The trimmed deck of the convert bench ran 33 CPU minutes a corner in this run against 40 in the previous release's, so this machine ran faster, and the figures of the two runs do not compare one for one. What each earlier change saved, measured side by side, is given in the design notes, section 18.
+CI runs `make test` from `.ci/run`. For commit 567c878 it took 3,363 s of wall time on 8 cores in a fresh clone with an empty HOME, with 262 CPU minutes of tools (259.5 user and 2.1 system, printed by `.ci/run`), and ended in SIGNOFF PASS for all three configurations. Its circuit and benches are those of commit f06ca8c, whose CI run took 3,624 s and 301 CPU minutes; the trimmed deck of the convert bench ran 28 CPU minutes a corner in the run of 567c878 against 33 in that of f06ca8c, so the machine's speed moves these times by about 15 %. The budget of this release is 140 CPU minutes and 30 minutes on 8 cores, and both are missed (signoff/pending, ci_cpu_time). This release adds about 30 CPU minutes to the previous one's 285, as the runs of f06ca8c and of the release before it read: the model bench's transistor conversions at 0.2 and 1.0 V (about 18 minutes, and 10 more in the planted OTA fault's copy) and the code-range configuration (4.5 minutes). The trimmed deck ran 40 CPU minutes a corner in the previous release's run, so those two runs do not compare one for one either. What each earlier change saved, measured side by side, is given in the design notes, section 18.
 
-The time of each bench in that CI run is given below. Command benches print the CPU time of each of their decks, which the table adds up. For the plain decks the time runs from the start to the end of each run's own folder, with one ngspice thread a run and at most one run a core, so it bounds the run's CPU time. The machine ran eight runs or more at once, and the command benches run two decks each.
+The time of each bench in the CI run of commit 567c878 is given below. Command benches print the CPU time of each of their decks, which the table adds up. For the plain decks the time runs from the start to the end of each run's own folder, with one ngspice thread a run and at most one run a core, so it bounds the run's CPU time. The machine ran eight runs or more at once, and the command benches run two decks each.
 
 | Bench | Runs | CPU minutes, all runs | Longest run |
 |---|---|---|---|
-| convert (trimmed deck, CAL_BYPASS deck) | 3 corners, two decks each | 144.2 | 41.4 min (both decks at one corner, trimmed deck 33 CPU min) |
-| model (five block decks, two at a time, with the CAL_BYPASS conversions at 0.6, 0.2 and 1.0 V, and the Icarus model) | 3 corners | 48.6 | 20.2 min |
-| current (64 periods, sequencer as 237 kit cells) | tt | 24.0 | 24.0 min |
-| powerdown | 3 corners | 13.7 | 4.9 min |
-| startup (three starts) | 3 corners | 8.5 | 3.5 min |
-| trim | 3 corners | 8.2 | 3.2 min |
-| offset | 30 samples | 7.8 | 0.4 min |
-| model_hot (four block decks and the Icarus model) | 3 corners at 1.62 V, 85 C | 6.0 | 1.6 min |
-| stability | 3 corners | 5.2 | 2.2 min |
-| noise | 3 corners | 3.8 | 1.7 min |
-| flow (OpenROAD, slow and fast corners) | once | 3.7 | 3.7 min |
-| opbias | 3 corners | 3.1 | 1.1 min |
-| bankstep | 30 samples | 1.0 | 0.0 min |
-| logic (nine Icarus testbenches) | once | 0.1 | 4 s |
-| planted faults (model, trim and logic benches in copies) | | about 33, of which the OTA fault's model runs 30.0 | 940 s of wall time |
-| core configuration (DRC, LVS, extraction, trim, layout fault) | | about 4 | about 1.5 min |
-| code-range configuration (trim at the four extreme parts) | | 4.5 | 1.2 min |
+| convert (trimmed deck, CAL_BYPASS deck) | 3 corners, two decks each | 119.6 | 34.8 min (both decks at one corner, trimmed deck 28 CPU min) |
+| model (five block decks, two at a time, with the CAL_BYPASS conversions at 0.6, 0.2 and 1.0 V, and the Icarus model) | 3 corners | 36.3 | 14.2 min |
+| current (64 periods, sequencer as 237 kit cells) | tt | 18.2 | 18.2 min |
+| powerdown | 3 corners | 17.8 | 6.2 min |
+| startup (three starts) | 3 corners | 7.4 | 2.6 min |
+| offset | 30 samples | 6.7 | 0.4 min |
+| model_hot (four block decks and the Icarus model) | 3 corners at 1.62 V, 85 C | 6.7 | 1.8 min |
+| trim | 3 corners | 6.3 | 2.4 min |
+| noise | 3 corners | 4.0 | 1.8 min |
+| flow (OpenROAD, slow and fast corners) | once | 3.9 | 3.9 min |
+| opbias | 3 corners | 2.8 | 1.0 min |
+| stability | 3 corners | 2.5 | 0.9 min |
+| bankstep | 30 samples | 1.0 | 0.1 min |
+| logic (nine Icarus testbenches) | once | 0.1 | 0.1 min |
+| planted faults (model, trim and logic benches in copies) | | about 38, of which the OTA fault's model runs 36.0 | 1,089 s of wall time |
+| core configuration (DRC, LVS, extraction, trim, layout fault) | | about 3.5 | about 1.5 min |
+| code-range configuration (trim at the four extreme parts) | | 3.1 | 0.8 min |
 
-A machine with 2 cores is estimated from this run at 301 / 2, about 150 minutes, plus a few minutes where the longest runs end with no other run beside them, past CI's limit of 120 minutes. The trimmed deck of the convert bench and the model bench's CAL_BYPASS deck set the wall time on 8 cores.
+A machine with 2 cores is estimated from this run at 262 / 2, about 131 minutes (about 150 at the speed of the run of f06ca8c), plus a few minutes where the longest runs end with no other run beside them, past CI's limit of 120 minutes. The trimmed deck of the convert bench and the model bench's CAL_BYPASS deck set the wall time on 8 cores.
 
 Outside CI, `make crossings` runs about 400 CPU minutes and `make mismatch` about 140, both at the speed of the earlier runs.
 
